@@ -1,0 +1,38 @@
+nislume differential transimpedance and upper bandwidth
+.param code=2
+.include cells/nislume.spice
+.include benches/include/supplies.inc
+.include benches/include/frontend.inc
+.include benches/include/held_code.inc
+
+Iph vpd inp dc 2u ac 1
+
+Xanalog inp inn outp outn ibias up dn clamp ready
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd 0 nislume_analog
+
+.control
+set num_threads=1
+op
+let out_cm_v = (v(outp) + v(outn)) / 2
+let out_diff_mv = (v(outp) - v(outn)) * 1000
+let rf1_p_mv = (v(outp) - v(xanalog.xtia.d1p)) * 1000
+let rf1_n_mv = (v(outn) - v(xanalog.xtia.d1n)) * 1000
+echo "out_cm_v = $&out_cm_v"
+echo "out_diff_mv = $&out_diff_mv"
+echo "rf1_p_mv = $&rf1_p_mv"
+echo "rf1_n_mv = $&rf1_n_mv"
+
+ac dec 40 10k 200meg
+let zt = vm(outp, outn)
+meas ac zt_ohm find zt at=3e6
+let limit = zt_ohm / sqrt(2)
+meas ac bw_hz when zt=limit fall=last
+meas ac peak_ohm max zt from=1e6 to=100e6
+let zt_kohm = zt_ohm / 1000
+let bw_mhz = bw_hz / 1e6
+let peaking_db = 20 * log10(peak_ohm / zt_ohm)
+echo "zt_kohm = $&zt_kohm"
+echo "bw_mhz = $&bw_mhz"
+echo "peaking_db = $&peaking_db"
+.endc
+.end

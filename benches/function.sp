@@ -1,0 +1,19 @@
+nislume 4-PPM reception over ambient steps
+* Data and ambient come from scripts/function.tcl, which also makes the decisions.
+.include cells/nislume.spice
+.include benches/include/supplies.inc
+.include benches/include/frontend.inc
+.include benches/include/logic.inc
+.include build/stim/function.inc
+
+Xrx inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(code0) v(code1) v(code2) v(code3)
+tran 5n 180u
+linearize
+let output = v(outp) - v(outn)
+wrdata function.dat output v(code0) v(code1) v(code2) v(code3)
+.endc
+.end

@@ -1,0 +1,17 @@
+nislume supply current without photocurrent
+.include cells/nislume.spice
+.include benches/include/supplies.inc
+.include benches/include/frontend.inc
+.include benches/include/logic.inc
+
+Xrx inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
+
+.control
+set num_threads=1
+save vavdd#branch v(outp) v(outn) v(code0) v(code1)
+tran 5n 30u
+meas tran iavdd avg vavdd#branch from=20u to=30u
+let idd_ua = -iavdd * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

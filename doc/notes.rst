@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
+and corner that showed them, and all of them come from schematic simulations.
+
+Transimpedance amplifier
+------------------------
+
+- The first common-mode loop used a diode-loaded pair whose output diode was mirrored by the
+  trimmed loads. Its loop gain was only 4.5 dB, which left 13 to 18 mV of output common-mode
+  error and up to 1 uA in Rf1. The cmfb is now a mirror-loaded pair with split 7.5 uA tails,
+  a 100 kOhm rppd between the sources and 0.2 pF on vcmfb. That gives 44 dB of loop gain and
+  62 to 65 degrees of phase margin (cmfb_loop_block at the four corners).
+- The fixed first-stage loads (8 um fingers) were mirrored from a 1.6 um wide diode. The
+  narrow-width threshold shift made them carry more than ten times the reference, and the
+  cmfb had to absorb it. The loads now use 1.6 um fingers, like the diode.
+- With Rf1 = 19 kOhm the open-loop gain at fast_cold (res bcs) was 15.7, and the
+  transimpedance at 3 MHz was 18.27 kOhm against our aim of 18.5. Rf1 is now 22 kOhm, the same
+  rppd geometry as Rf2, which gives 18.51 kOhm with the phase margin still at 83 degrees
+  (tia_ac and tia_loop_block at fast_cold).
+- A single-point .noise leaves inoise_spectrum as a scalar, so indexing it failed. KLU refuses
+  .noise altogether, so the noise decks set the sparse solver.
+- A vocm replica scaled to w=2u l=0.5u sits 25 to 34 mV below vgs5 because of the narrow-width
+  threshold shift, which puts about 1.5 uA in Rf1. The replica keeps 10 um fingers at l=0.5u.
+- rppd does make thermal noise in .noise. A lone 22 kOhm rppd gives 0.868 pA/rtHz at tt and
+  0.881 pA/rtHz at slow_hot, equal to an ideal resistor in the same deck (tia_rppd_noise).
+
+Servo and window
+----------------
+
+- The clamp follower leaked about 5 nA onto vctl, so the integrator's output resistance fell to
+  about 18 MOhm and the DC loop gain to 14 dB. The high-pass left a 16% shelf and the first
+  cut-off reading was 0.12 MHz. The follower is now starved (0.5u/20u) against a low-density
+  replica stack, so it stays about 0.3 V off in normal use and leaks picoamperes. The loop gain
+  at 1 kHz is 32 to 35 dB (servo_loop_block at the four corners, with a bench stand-in for the
+  amplifier). The price is that the clamp holds vctl where the sink carries under 1 nA, not just
+  below its threshold, and the output takes 1.3 to 1.9 us to recover when light returns.
+- A plain l=4u nMOS mirror gave only about 17 MOhm on vctl. A low-voltage cascode on a dense
+  diode bias now leaves about 0.2 V across the mirror.
+- The decay was first measured from the level before the test step, which a finite loop gain
+  biases by a few percent. The decay is now measured against the settled level at the end of the
+  record, and the measurement fails when the record has not settled.
+- The 8u/1u error pair gave gm_err of only 4.5 uS, because the hv pMOS sits in moderate
+  inversion at 1.5 uA. It is now 24u/2u with each bulk on its own source.
+- With a 4u/4u mirror in the error amplifier the servo offset reached 10.9 mV over 20 mismatch
+  samples at tt, and every mV is also 50 nA of error in the sink current. An 8u/8u mirror brought
+  it to 6.2 mV worst (2.8 mV sigma).
+- The dn comparator was 23 mV off because its long nMOS mirror sat at 0.79 V and left the
+  near-ground pMOS pair only 0.11 V, so the pair fell into triode. The pair bulk is now on avdd
+  and the mirror W/L is 2.
+- A 16u/4u second-stage gate slowed the comparators to 1.4 us. A 4u/1u gate gives 0.16 to 0.47 us.
+
+Bias and offload
+----------------
+
+- The first start-up settled at 10.7 uA with vlo at 0, because the 2 uA feed of the nMOS mirror
+  was cascoded by vbpc while the vbpc sink hangs from that mirror, which leaves a zero-current
+  state. The feed is now uncascoded, which removes the loop.
+- The junction areas of the vocm feed were written as 0.34*w instead of 0.34e-6*w, so about
+  1.8 mm2 of junction moved vocm by 64 mV. The expressions now give square metres.
+- A plain nMOS bench sink delivered about 10.5 uA because its drain sat 1.4 V above the diode's,
+  so every derived current read 4 to 5% high. The bench sink is now cascoded.
+- With a 0.4 V drop for vbpc the source device kept only 199 mV of margin at tt, because the
+  cascode's body on avdd raises its vsg. The drop is now 0.6 V (1 uA in 600 kOhm), which gives
+  310 to 366 mV.
+- Narrow l=2u pMOS carry more than 1 uA per um (w=0.3u gives 0.40 uA). The 0.3 and 1.1 uA
+  window currents now come from finger ratios (3/10 and 11/10), and the 2 uA feeds are trimmed
+  to w=1.92u.
+- vlo and vhi read 3% high from channel-length modulation in the l=4u nMOS mirror. A stacked
+  diode now holds the mirror outputs at the diode's drain voltage.
+- A width-scaled vocm replica (2u, ng=2) sat 30 mV below the second-stage vgs because of the
+  narrow-width threshold shift. One 4u finger at 8.4 uA, trimmed at tt, stays within 4 mV over
+  the corners. It must be trimmed again whenever the second-stage device changes.
+- Starting the bench transient with uic put a 0.3 V glitch on ready at t=0. The bench now starts
+  from a real operating point at avdd = 0.
+- With 1u offload switches a unit dropped 4 mV at dvdd = 1.08 V, against 1 mV for the avdd-gated
+  reference switch, which gave -3.2% at slow_hot. All switches are now 4u, which gives -1.7%.
+- With 500 kOhm and 2 pF on the offload gate line each turn-on kicked the line by 2.8 mV and left
+  39 fC of delayed charge on inp. 250 kOhm with 4 pF keeps the same pole and halves both.

@@ -1,0 +1,91 @@
+// Offload step controller that keeps the servo sink current inside its residual window.
+`timescale 1ns / 1ps
+
+module offload_ctrl #(
+  parameter int DWELL = 8                  // clocks between decisions, counted from a line change
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ready,               // bias references up
+  input  logic        up,                  // filtered residual above vhi
+  input  logic        dn,                  // filtered residual below vlo
+  input  logic        clamp,               // servo clamp holding, sink off
+  output logic [3:0]  code,                // offload steps in use
+  output logic [14:0] lines                // thermometer lines to the offload units
+);
+
+  localparam int DWELL_BITS = $clog2(DWELL + 1);
+
+  // RESET SYNCHRONISER
+
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  // INPUT SYNCHRONISERS
+
+  logic [3:0] sync_first, sync_second;
+  logic       ready_s, up_s, dn_s, clamp_s;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sync_first  <= '0;
+      sync_second <= '0;
+    end else begin
+      sync_first  <= {ready, up, dn, clamp};
+      sync_second <= sync_first;
+    end
+  end
+
+  assign {ready_s, up_s, dn_s, clamp_s} = sync_second;
+
+  // STEP COUNT
+
+  logic [3:0]            count;
+  logic [DWELL_BITS-1:0] dwell;
+  logic [14:0]           target;
+  logic                  settled;
+
+  always_comb begin
+    for (int unit = 0; unit < 15; unit++) target[unit] = (count > unit);
+  end
+
+  assign settled = (dwell == 0) && (target == lines);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      count <= '0;
+    end else if (!ready_s) begin
+      count <= '0;
+    end else if (clamp_s) begin
+      // The sink is off and the integrator is clamped, so the residual is below zero and the
+      // dwell would only prolong the offset. Step down on every clock instead.
+      if (count != 0) count <= count - 4'd1;
+    end else if (settled) begin
+      if (up_s && !dn_s && count != 4'd15) count <= count + 4'd1;
+      else if (dn_s && !up_s && count != 0) count <= count - 4'd1;
+    end
+  end
+
+  // LINES AND DWELL
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      lines <= '0;
+      code  <= '0;
+      dwell <= DWELL_BITS'(DWELL);
+    end else begin
+      lines <= target;
+      code  <= count;
+      if (target != lines || !ready_s) dwell <= DWELL_BITS'(DWELL);
+      else if (dwell != 0)             dwell <= dwell - 1'b1;
+    end
+  end
+
+endmodule

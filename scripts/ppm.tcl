@@ -1,0 +1,104 @@
+# 4-PPM data for the function testbench: the symbol sequence, its photocurrent stimulus and the
+# receiver's decisions.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval ppm {
+    variable chip 125e-9                   ;# 4 Mb/s, two bits a symbol
+    variable edge 10e-9
+}
+
+# Two bits a symbol from a PRBS7 (x^7 + x^6 + 1) that starts from a fixed nonzero state.
+proc ppm::symbols {count {state 0x5a}} {
+    set state [expr {$state & 0x7f}]
+    if {$state == 0} {error "the PRBS7 state must be nonzero"}
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set symbol 0
+        for {set bit 0} {$bit < 2} {incr bit} {
+            set feedback [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+            set state [expr {(($state << 1) | $feedback) & 0x7f}]
+            set symbol [expr {($symbol << 1) | $feedback}]
+        }
+        lappend result $symbol
+    }
+    return $result
+}
+
+# PWL pairs of one pulse a symbol, amplitude in A, starting at start.
+proc ppm::stimulus {start count amplitude} {
+    variable chip
+    variable edge
+    set points [list 0 0 [format %.4g $start] 0]
+    set index 0
+    foreach symbol [ppm::symbols $count] {
+        set begin [expr {$start + (4 * $index + $symbol) * $chip}]
+        foreach {time level} [list $begin 0 [expr {$begin + $edge}] $amplitude \
+                [expr {$begin + $chip - $edge}] $amplitude [expr {$begin + $chip}] 0] {
+            lappend points [format %.6e $time] $level
+        }
+        incr index
+    }
+    return $points
+}
+
+# Decisions over the steady spans. Each chip is sampled delay after it starts, and the largest of
+# a symbol's four samples wins. The eye is the smallest margin of the sent chip over the largest
+# other chip. A change of the offload code inside a span counts as an error as well.
+# Returns a dict: errors, wrong, code_changes, symbols, eye.
+proc ppm::decide {times differential code_bits threshold start count spans delay} {
+    variable chip
+    set sent [ppm::symbols $count]
+    set wrong 0
+    set judged 0
+    set eye ""
+    foreach span $spans {
+        lassign $span span_start span_end
+        for {set index 0} {$index < $count} {incr index} {
+            set symbol_start [expr {$start + 4 * $index * $chip}]
+            if {$symbol_start < $span_start || $symbol_start + 4 * $chip + $delay > $span_end} continue
+            set samples {}
+            for {set slot 0} {$slot < 4} {incr slot} {
+                lappend samples [measure::value_at $times $differential \
+                        [expr {$symbol_start + $slot * $chip + $delay}]]
+            }
+            set target [lindex $sent $index]
+            set best 0
+            set other ""
+            for {set slot 0} {$slot < 4} {incr slot} {
+                if {[lindex $samples $slot] > [lindex $samples $best]} {set best $slot}
+                if {$slot != $target && ($other eq "" || [lindex $samples $slot] > $other)} {
+                    set other [lindex $samples $slot]
+                }
+            }
+            set margin [expr {[lindex $samples $target] - $other}]
+            if {$eye eq "" || $margin < $eye} {set eye $margin}
+            if {$best != $target} {incr wrong}
+            incr judged
+        }
+    }
+    if {$judged == 0} {
+        error "no symbol lies inside the steady spans"
+    }
+    set changes 0
+    foreach span $spans {
+        lassign $span span_start span_end
+        set previous ""
+        set index 0
+        foreach time $times {
+            if {$time >= $span_start && $time <= $span_end} {
+                set value 0
+                set weight 1
+                foreach bit $code_bits {
+                    if {[lindex $bit $index] > $threshold} {incr value $weight}
+                    set weight [expr {2 * $weight}]
+                }
+                if {$previous ne "" && $value != $previous} {incr changes}
+                set previous $value
+            }
+            incr index
+        }
+    }
+    return [dict create errors [expr {$wrong + $changes}] wrong $wrong code_changes $changes \
+            symbols $judged eye $eye]
+}

@@ -1,0 +1,285 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the testbench measurements.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts ppm.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+proc fails {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script}]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: no error raised"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# DECAY TIME
+
+# A step of 2 mV that decays to a shelf of shelf times the step, as a loop of finite gain leaves.
+proc decay_wave {tau sign {shelf 0.0}} {
+    set times {}
+    set values {}
+    for {set index 0} {$index < 6000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend times $t
+        if {$t < 1e-6} {
+            lappend values 0.1
+        } else {
+            set decay [expr {(1.0 - $shelf) * exp(-($t - 1e-6) / $tau) + $shelf}]
+            lappend values [expr {0.1 + $sign * 2e-3 * $decay}]
+        }
+    }
+    return [list $times $values]
+}
+
+foreach {tau sign shelf} {400e-9 -1 0 400e-9 1 0 160e-9 -1 0 400e-9 -1 0.03 400e-9 1 0.03} {
+    lassign [decay_wave $tau $sign $shelf] times values
+    set measured [measure::decay_tau $times $values 1e-6 0.5e-6]
+    check "decay tau $tau sign $sign shelf $shelf" {[near $measured $tau 0.01]}
+}
+lassign [decay_wave 400e-9 -1] times values
+set measured [measure::decay_tau $times $values 1e-6 0.5e-6]
+check "decay tau is not twice or half" {$measured > 300e-9 && $measured < 530e-9}
+fails "decay with a flat waveform" {
+    measure::decay_tau {0 1e-6 2e-6 3e-6 4e-6} {1 1 1 1 1} 2e-6 2e-6
+}
+fails "decay with no settle samples" {
+    measure::decay_tau $times $values 1e-6 1e-12
+}
+lassign [decay_wave 10e-6 -1] times values
+fails "a record that has not settled at its end" {
+    measure::decay_tau $times $values 1e-6 0.5e-6
+}
+
+# WAVEFORM FILES
+
+set scratch [file join [pwd] build tests]
+file mkdir $scratch
+set good [file join $scratch good.dat]
+set channel [open $good w]
+puts $channel " 0.0  1.0  0.0  2.0\n 1e-9 1.5 1e-9 2.5\n 2e-9 2.0 2e-9 3.0"
+close $channel
+set wave [measure::read_wrdata $good 2]
+check "wrdata second column" {[lindex [dict get $wave values] 1 2] == 3.0}
+check "wrdata scale" {[lindex [dict get $wave scale] 1] == 1e-9}
+fails "wrdata missing file" {measure::read_wrdata [file join $scratch none.dat] 1}
+set garbled [file join $scratch garbled.dat]
+set channel [open $garbled w]
+puts $channel " 0.0 1.0\n 1e-9 nan(ind)\n 2e-9 1.0"
+close $channel
+fails "wrdata garbled value" {measure::read_wrdata $garbled 1}
+fails "wrdata wrong column count" {measure::read_wrdata $good 1}
+check "interpolation" {[near [measure::value_at {0 1 2} {0 10 20} 1.5] 15 1e-9]}
+fails "interpolation outside" {measure::value_at {0 1 2} {0 10 20} 3}
+
+# LOOP GAIN
+
+# A driver of gain a behind an output impedance zo into a load zl. The true return ratio is
+# a zl / (zo + zl); a voltage injection sees a + zo / zl and a current injection (a + 1) zl / zo.
+proc complex_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc two_pole {frequency gain pole1 pole2} {
+    set d1 [list 1.0 [expr {$frequency / $pole1}]]
+    set d2 [list 1.0 [expr {$frequency / $pole2}]]
+    return [measure::complex_div [list $gain 0.0] [complex_mul $d1 $d2]]
+}
+
+set frequencies {}
+set exact {}
+set combined {}
+for {set index 0} {$index <= 400} {incr index} {
+    set f [expr {pow(10.0, 3.0 + $index * 6.0 / 400)}]
+    lappend frequencies $f
+    set a [two_pole $f 1000.0 1e4 3e7]
+    lappend exact $a
+    set zl [list 22e3 0.0]
+    set zo [list 3e3 [expr {2 * acos(-1) * $f * 3e3 * 1e-12}]]
+    set tv [list [expr {[lindex $a 0] + [lindex [measure::complex_div $zo $zl] 0]}] \
+            [expr {[lindex $a 1] + [lindex [measure::complex_div $zo $zl] 1]}]]
+    set ti [complex_mul [list [expr {[lindex $a 0] + 1.0}] [lindex $a 1]] [measure::complex_div $zl $zo]]
+    set true_ratio [complex_mul $a [measure::complex_div $zl [list [expr {[lindex $zo 0] + 22e3}] [lindex $zo 1]]]]
+    set ratio [measure::return_ratio $tv $ti]
+    if {![near [lindex $ratio 0] [lindex $true_ratio 0] 1e-6]} {set ratio_ok 0}
+    lappend combined $ratio
+}
+check "double injection gives the true return ratio" {![info exists ratio_ok]}
+
+# Analytic margin of 1000 / ((1 + s/p1)(1 + s/p2)) with p1 = 10 kHz, p2 = 30 MHz.
+set low 1e3
+set high 1e9
+for {set step 0} {$step < 200} {incr step} {
+    set middle [expr {sqrt($low * $high)}]
+    set m [expr {1000.0 / sqrt((1 + pow($middle / 1e4, 2)) * (1 + pow($middle / 3e7, 2)))}]
+    if {$m > 1.0} {set low $middle} else {set high $middle}
+}
+set crossing [expr {sqrt($low * $high)}]
+set expected [expr {180.0 - (atan($crossing / 1e4) + atan($crossing / 3e7)) * 180.0 / acos(-1)}]
+lassign [measure::phase_margin $frequencies $exact] margin found
+check "phase margin of a two-pole loop" {abs($margin - $expected) < 0.5}
+check "crossover frequency" {[near $found $crossing 0.02]}
+check "phase margin near 72 degrees" {$margin > 60 && $margin < 80}
+
+set flipped {}
+foreach ratio $exact {lappend flipped [list [expr {-[lindex $ratio 0]}] [expr {-[lindex $ratio 1]}]]}
+fails "positive feedback has no margin" {measure::phase_margin $frequencies $flipped}
+fails "a loop below one" {
+    measure::phase_margin {1e3 1e4 1e5} {{0.5 0} {0.4 0} {0.1 0}}
+}
+fails "a loop that never crosses one" {
+    measure::phase_margin {1e3 1e4 1e5} {{50 0} {40 0} {30 0}}
+}
+
+# 4-PPM DECISIONS
+
+proc ppm_wave {count start amplitude delay {invert 0} {weak -1} {code_step -1}} {
+    set chip $::ppm::chip
+    set sent [ppm::symbols $count]
+    set times {}
+    set values {}
+    set code {}
+    set end [expr {$start + 4 * $count * $chip + 1e-6}]
+    for {set t 0.0} {$t <= $end} {set t [expr {$t + 5e-9}]} {
+        lappend times $t
+        set v 0.0
+        set index [expr {int(floor(($t - $start) / (4 * $chip)))}]
+        if {$t >= $start && $index < $count} {
+            set slot [expr {int(floor(($t - $start - 4 * $index * $chip) / $chip))}]
+            if {$slot == [lindex $sent $index]} {
+                set v $amplitude
+                if {$index == $weak} {set v [expr {$amplitude / 4.0}]}
+            }
+        }
+        if {$invert} {set v [expr {-$v}]}
+        lappend values $v
+        lappend code [expr {$code_step >= 0 && $t > $code_step ? 1.2 : 0.0}]
+    }
+    return [list $times $values $code]
+}
+
+set spans {{2e-6 40e-6}}
+lassign [ppm_wave 80 1e-6 0.04 60e-9] times values code
+set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 $spans 60e-9]
+check "clean data decides every symbol" {[dict get $result errors] == 0}
+check "eye equals the pulse height" {[near [dict get $result eye] 0.04 0.02]}
+check "symbols judged" {[dict get $result symbols] > 60}
+
+lassign [ppm_wave 80 1e-6 0.04 60e-9 1] times values code
+set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 $spans 60e-9]
+check "an inverted output fails every symbol" {[dict get $result wrong] > 60}
+
+lassign [ppm_wave 80 1.125e-6 0.04 60e-9] times values code
+set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 $spans 60e-9]
+check "a chip late by one decides wrongly" {[dict get $result wrong] > 40}
+
+foreach weak {10 50} {
+    lassign [ppm_wave 80 1e-6 0.04 60e-9 0 $weak] times values code
+    set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 $spans 60e-9]
+    check "the eye is the weakest symbol, weak at $weak" {[near [dict get $result eye] 0.01 0.02]}
+}
+
+lassign [ppm_wave 80 1e-6 0.04 60e-9 0 -1 20e-6] times values code
+set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 $spans 60e-9]
+check "a code change in a steady span is an error" {[dict get $result code_changes] == 1 && [dict get $result errors] == 1}
+set result [ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 {{2e-6 15e-6} {25e-6 40e-6}} 60e-9]
+check "a code change between spans is no error" {[dict get $result errors] == 0}
+fails "no symbol inside the spans" {
+    ppm::decide $times $values [list $code {} {} {}] 0.6 1e-6 80 {{60e-6 70e-6}} 60e-9
+}
+check "the PRBS uses every symbol" {[llength [lsort -unique [ppm::symbols 40]]] == 4}
+
+# SETTLING AND START-UP
+
+set times {}
+set values {}
+for {set index 0} {$index <= 2000} {incr index} {
+    set t [expr {$index * 50e-9}]
+    lappend times $t
+    lappend values [expr {1.0 - exp(-$t / 2e-6)}]
+}
+set settled [measure::settle_time $times $values 0 100e-6 5e-6 0.01]
+check "settle time of a 2 us exponential to 1%" {[near $settled [expr {2e-6 * log(100)}] 0.01]}
+set slow {}
+foreach t $times {lappend slow [expr {1.0 - exp(-$t / 40e-6)}]}
+fails "a waveform still moving in the final window" {measure::settle_time $times $slow 0 100e-6 5e-6 0.001}
+check "first rise" {[near [measure::first_rise $times $values 0.5 0] [expr {2e-6 * log(2)}] 0.02]}
+check "no rise" {[measure::first_rise $times $values 2.0 0] eq ""}
+
+# A start-up record: avdd up at 5 us, ready at ready_at, the common mode and the differential
+# output settling with their own time constants, the code stepping up after 60 us.
+proc startup_file {path ready_at common_tau differential_tau} {
+    set channel [open $path w]
+    for {set index 0} {$index <= 1900} {incr index} {
+        set t [expr {$index * 50e-9}]
+        set avdd [expr {min(3.3, max(0.0, ($t - 1e-6) / 5e-6 * 3.3))}]
+        set after [expr {max(0.0, $t - 6e-6)}]
+        set common [expr {0.7 - 0.7 * exp(-$after / $common_tau)}]
+        set differential [expr {0.05 * exp(-$after / $differential_tau)}]
+        set ready [expr {$t > $ready_at ? 1.2 : 0.0}]
+        set code0 [expr {$t > 75e-6 ? 1.2 : 0.0}]
+        set line ""
+        foreach value [list $avdd 270e-6 $common $differential $ready $code0 0 0 0] {
+            append line [format " %.6e %.6e" $t $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc run_startup {path} {
+    set directory [file dirname $path]
+    set output [exec env SIGNOFF_DIR=$directory SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 \
+            tclsh [file join $::here .. scripts post_startup.tcl]]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return $figures
+}
+
+set folder [file join $scratch startup]
+file mkdir $folder
+set record [file join $folder startup.dat]
+# avdd reaches 90% at 5.5 us; a 4 us differential tail to 5 mV of 50 mV takes 9.2 us after 6 us
+startup_file $record 8e-6 1e-6 4e-6
+set figures [run_startup $record]
+check "start-up set by the differential output" {[near [dict get $figures settle_us] 9.71 0.03]}
+check "ready time" {[near [dict get $figures ready_us] 2.5 0.03]}
+check "code 0 before the ambient step" {[dict get $figures code_before_step] == 0}
+check "code leaves 0 after the step" {[dict get $figures code_after_step] == 1}
+startup_file $record 8e-6 4e-6 1e-6
+set figures [run_startup $record]
+check "start-up set by the common mode" {[near [dict get $figures settle_us] [expr {0.5 + 4 * log(70)}] 0.03]}
+startup_file $record 30e-6 1e-6 1e-6
+set figures [run_startup $record]
+check "start-up waits for ready" {[near [dict get $figures settle_us] 24.5 0.03]}
+startup_file $record 99e-6 1e-6 1e-6
+fails "ready never rising fails" {run_startup $record}
+set channel [open $record w]
+puts $channel " 0 1 0 2"
+close $channel
+fails "a short start-up record fails" {run_startup $record}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
