@@ -1,5 +1,3 @@
-# Nislume build, tests and sign-off
-
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 IVERILOG ?= iverilog

@@ -7,20 +7,31 @@ nislume differential transimpedance and upper bandwidth
 
 Iph vpd inp dc 2u ac 1
 
+* Rf1 replica, reads the rppd value at this corner
+XRreplica replica 0 0 rppd w=1u l=85.4u b=0
+Vreplica replica 0 1
+
 Xanalog inp inn outp outn ibias up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd 0 nislume_analog
+
+* The integrator node has no DC path but the loop, and Newton iteration from zero misses it.
+* A hint near its working point lets the operating point converge without the transient fallback.
+.nodeset v(xanalog.vctl)=0.8
 
 .control
 set num_threads=1
 op
 let out_cm_v = (v(outp) + v(outn)) / 2
 let out_diff_mv = (v(outp) - v(outn)) * 1000
-let rf1_p_mv = (v(outp) - v(xanalog.xtia.d1p)) * 1000
-let rf1_n_mv = (v(outn) - v(xanalog.xtia.d1n)) * 1000
+let rf1_ohm = -1 / i(vreplica)
+let rf1_p_ua = (v(outp) - v(xanalog.xtia.d1p)) / rf1_ohm * 1e6
+let rf1_n_ua = (v(outn) - v(xanalog.xtia.d1n)) / rf1_ohm * 1e6
+let gm5_ms = @n.xanalog.xtia.xm5p.nsg13_hv_nmos[gm] * 1000
 echo "out_cm_v = $&out_cm_v"
 echo "out_diff_mv = $&out_diff_mv"
-echo "rf1_p_mv = $&rf1_p_mv"
-echo "rf1_n_mv = $&rf1_n_mv"
+echo "rf1_p_ua = $&rf1_p_ua"
+echo "rf1_n_ua = $&rf1_n_ua"
+echo "gm5_ms = $&gm5_ms"
 
 ac dec 40 10k 200meg
 let zt = vm(outp, outn)

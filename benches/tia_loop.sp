@@ -27,6 +27,10 @@ Vinjn fbn outn dc 0 ac 0.5 180
 Iinjp 0 outp dc 0 ac 0 0
 Iinjn 0 outn dc 0 ac 0 180
 
+* The integrator node has no DC path but the loop, and Newton iteration from zero misses it.
+* A hint near its working point lets the operating point converge without the transient fallback.
+.nodeset v(vctl)=0.8
+
 .control
 set num_threads=1
 op

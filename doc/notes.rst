@@ -78,3 +78,32 @@ Bias and offload
   reference switch, which gave -3.2% at slow_hot. All switches are now 4u, which gives -1.7%.
 - With 500 kOhm and 2 pF on the offload gate line each turn-on kicked the line by 2.8 mV and left
   39 fC of delayed charge on inp. 250 kOhm with 4 pF keeps the same pole and halves both.
+
+Whole receiver
+--------------
+
+- The first function run stepped the offload code every 5 us instead of every 10 us. The
+  adc_bridge at the controller's inputs had an unknown band between its two thresholds, and a
+  pass through the unknown state is a posedge in Verilog, so the controller saw two clock edges
+  for every real one and the dwell was halved. The bridge now has a single threshold at half of
+  dvdd, and the code steps every 10 us.
+- With the ambient already at 2 uA at t = 0 and every offload line off, the cutoff deck had no
+  operating point, because the sink alone cannot carry 2 uA. The ambient now steps in at 1 us and
+  the controller acquires it, as in use.
+- In the ngspice control language a bare ">" is an output redirection, so the code read-back in
+  the cutoff and offset decks failed. Comparisons use "gt".
+- The first loop bench of the transimpedance stage gave a return ratio below one at 100 kHz.
+  The servo closes a second path from the outputs to inp that does not pass through the break, so
+  below its 0.4 MHz crossover it nulls the output. The bench now holds the sink gate still in .ac
+  with a large L and C, and the servo loop has its own bench. The two crossovers are fifty times
+  apart.
+- ngspice refuses .meas on a noise analysis, so the noise deck runs a single-point .noise at
+  5 MHz and reads the spectrum directly.
+- When the ambient falls from 4 to 1 uA the clamp flag asks for a step down on every clock, but
+  the flag's own delay and the two-flop synchroniser let two more steps through after the residual
+  is positive again. The code reaches 0 and returns to 1 after one dwell, about 20 us after the
+  fall (function bench at tt). No data error results, and the steady span after the fall starts
+  30 us after it. Qualifying the fast step-down with a count of the steps already taken would
+  remove the overshoot.
+- Most operating points converged only through ngspice's transient fallback. A hint on the
+  integrator node (vctl) was enough at tt but not at the slow corners.

@@ -1,7 +1,3 @@
-# The function testbench's timeline: its photocurrent stimulus and its decisions.
-#   tclsh scripts/function.tcl stimulus FILE    writes the data and ambient sources for the deck
-#   tclsh scripts/function.tcl decide           reads function.dat in SIGNOFF_DIR, prints figures
-
 source [file join [file dirname [info script]] ppm.tcl]
 
 namespace eval function {

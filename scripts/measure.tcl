@@ -1,6 +1,3 @@
-# Waveform measurements for the Nislume testbenches. Every procedure raises an error on input
-# that it cannot read or judge, so a bench never reports a figure from a broken run.
-
 namespace eval measure {}
 
 # WAVEFORM FILES

@@ -1,9 +1,7 @@
-# Low cut-off from the decay after the cutoff bench's downward test step. cutoff.dat holds the
-# differential output and a marker that falls through one half at the test step.
-
 source [file join [file dirname [info script]] measure.tcl]
 
 proc main {directory} {
+    # differential output, and a marker that falls through one half at the test step
     set wave [measure::read_wrdata [file join $directory cutoff.dat] 2]
     lassign [dict get $wave values] output marker
     set times [dict get $wave scale]

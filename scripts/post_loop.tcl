@@ -1,9 +1,7 @@
-# Phase margin from the double-injection data of a loop bench. Each file named on the command
-# line holds frequency pairs of re(Tv) im(Tv) re(Ti) im(Ti); the worst margin is reported.
-
 source [file join [file dirname [info script]] measure.tcl]
 
 proc margin_of {path} {
+    # re(Tv) im(Tv) re(Ti) im(Ti), each against frequency
     set wave [measure::read_wrdata $path 4]
     lassign [dict get $wave values] tv_re tv_im ti_re ti_im
     set ratios {}

@@ -1,9 +1,6 @@
-# Start-up figures from startup.dat: avdd, avdd current, output common mode, differential output,
-# ready and the four code bits. The ambient steps up at ambient_step, so the code must be 0
-# until then and must leave 0 before the end.
-
 source [file join [file dirname [info script]] measure.tcl]
 
+# The code must stay 0 until the ambient steps up, and must leave 0 after it.
 set ambient_step 60e-6
 
 proc code_at {times bits threshold point} {
@@ -18,6 +15,7 @@ proc code_at {times bits threshold point} {
 
 proc main {directory vdd vddd} {
     global ambient_step
+    # avdd, avdd current, output common mode, differential output, ready, code bits 0 to 3
     set wave [measure::read_wrdata [file join $directory startup.dat] 9]
     set times [dict get $wave scale]
     lassign [dict get $wave values] avdd current common differential ready

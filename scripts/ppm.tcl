@@ -1,6 +1,3 @@
-# 4-PPM data for the function testbench: the symbol sequence, its photocurrent stimulus and the
-# receiver's decisions.
-
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ppm {

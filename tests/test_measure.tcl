@@ -1,35 +1,9 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of the testbench measurements.
 
 set here [file dirname [file normalize [info script]]]
+
+source [file join $here harness.tcl]
 source [file join $here .. scripts ppm.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error raised"
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
-}
 
 # DECAY TIME
 
@@ -248,14 +222,8 @@ proc startup_file {path ready_at common_tau differential_tau} {
 }
 
 proc run_startup {path} {
-    set directory [file dirname $path]
-    set output [exec env SIGNOFF_DIR=$directory SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 \
-            tclsh [file join $::here .. scripts post_startup.tcl]]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
-    }
-    return $figures
+    set environment [list SIGNOFF_DIR=[file dirname $path] SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2]
+    return [run_figures $environment [file join $::here .. scripts post_startup.tcl] {}]
 }
 
 set folder [file join $scratch startup]
@@ -281,5 +249,55 @@ puts $channel " 0 1 0 2"
 close $channel
 fails "a short start-up record fails" {run_startup $record}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+# LOOP POST SCRIPT
+
+# Writes Tv and Ti of a two-pole driver behind 3 kOhm into 22 kOhm, as a loop bench does.
+proc loop_file {path pole2} {
+    set channel [open $path w]
+    for {set index 0} {$index <= 300} {incr index} {
+        set f [expr {pow(10.0, 3.0 + $index * 6.0 / 300)}]
+        set a [two_pole $f 1000.0 1e4 $pole2]
+        set ratio [expr {3e3 / 22e3}]
+        set tv [list [expr {[lindex $a 0] + $ratio}] [lindex $a 1]]
+        set ti [list [expr {([lindex $a 0] + 1.0) / $ratio}] [expr {[lindex $a 1] / $ratio}]]
+        puts $channel [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e" $f [lindex $tv 0] $f \
+                [lindex $tv 1] $f [lindex $ti 0] $f [lindex $ti 1]]
+    }
+    close $channel
+}
+
+proc run_loop {directory names} {
+    return [run_figures [list SIGNOFF_DIR=$directory] [file join $::here .. scripts post_loop.tcl] $names]
+}
+
+set folder [file join $scratch loop]
+file mkdir $folder
+loop_file [file join $folder wide.dat] 3e8
+loop_file [file join $folder narrow.dat] 1.5e7
+set wide [dict get [run_loop $folder wide.dat] pm_deg]
+set narrow [dict get [run_loop $folder narrow.dat] pm_deg]
+check "a nearer second pole gives less margin" {$narrow < $wide - 10}
+check "the worst of two loops, narrow first" {[dict get [run_loop $folder {narrow.dat wide.dat}] pm_deg] == $narrow}
+check "the worst of two loops, narrow last" {[dict get [run_loop $folder {wide.dat narrow.dat}] pm_deg] == $narrow}
+fails "a missing loop record" {run_loop $folder {wide.dat none.dat}}
+fails "no loop record named" {run_loop $folder {}}
+
+# FUNCTION POST SCRIPT
+
+set folder [file join $scratch function]
+file mkdir $folder
+file delete [file join $folder function.dat]
+fails "a missing function record" {
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 tclsh [file join $here .. scripts function.tcl] decide
+}
+set channel [open [file join $folder function.dat] w]
+puts $channel " 0 0 0 0 0 0 0 0 0 0\n 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n 2e-9 0 2e-9 0 2e-9 0 2e-9 0"
+close $channel
+fails "a garbled function record" {
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 tclsh [file join $here .. scripts function.tcl] decide
+}
+fails "the function decisions without a logic supply" {
+    exec env -u SIGNOFF_VDDD SIGNOFF_DIR=$folder tclsh [file join $here .. scripts function.tcl] decide
+}
+
+finish

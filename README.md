@@ -36,7 +36,28 @@ level.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run
+`signoff run signoff/nislume.toml` at the four corners of the specification: tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
+resistor and capacitor corners that go with each. The run's own table is
+build/signoff/nislume/spec/table.md.
+
+| Row | Limit | tt | Worst | At |
+|---|---|---|---|---|
+| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold |
+| upper -3 dB frequency (MHz) | at least 10 | 29.7 | 26.7 | slow_hot |
+| transimpedance loop phase margin (deg) | at least 45 | 81.3 | 80.6 | slow_cold |
+| common-mode loop phase margin (deg) | at least 45 | 63.0 | 62.3 | fast_cold |
+| rejection loop phase margin (deg) | at least 45 | 88.6 | 88.1 | fast_cold |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot |
+| low cut-off at 0.5, 2 and 5 uA (MHz) | 0.1 to 1 (stretch 0.2 to 0.8) | 0.40 to 0.47 | 0.32 to 0.58 | slow_hot, fast_cold |
+| output offset, 20 mismatch samples (mV) | at most 20 | 6.4 | | tt |
+| avdd current (uA) | at most 320 | 277 | | tt |
+| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot |
+| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner |
+
+The behavioural model, the controller's own testbench, reset test and flow, and the drawn core
+are not built yet. Their rows stand in signoff/pending with the other open items.
 
 ## Ports
 
@@ -72,11 +93,12 @@ Photocurrent into inp makes v(outp) - v(outn) positive.
 The machine needs ngspice, Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT` and
 the `signoff` command.
 
-    make            # builds the controller for d_cosim and the function stimulus
-    make check      # the project's own tests, then signoff run on every configuration
+    make signoff    # builds the controller and the stimulus, then signs off every configuration
+    make test       # the tests of the project's own measurement scripts
 
-`make test` runs only the tests of the measurement scripts. `signoff sim signoff/nislume.toml
-BENCH --corner CORNER` runs one bench at one corner while designing.
+`make check` runs both, and is what CI runs. `signoff sim signoff/nislume.toml BENCH --corner
+CORNER` runs one bench at one corner while designing, and `signoff sim benches/blocks.toml BENCH`
+runs a block's own bench.
 
 ## Sign-off
 
