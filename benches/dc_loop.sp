@@ -20,12 +20,13 @@ Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp avdd 0 o
 Vinj vsink vctl dc 0 ac 1
 Iinj 0 vctl dc 0 ac 0
 
-* The integrator node has no DC path but the loop, and Newton iteration from zero misses it.
-* A hint near its working point lets the operating point converge without the transient fallback.
-.nodeset v(vctl)=0.8
 
 .control
 set num_threads=1
+* At the slow corners Newton iteration from zero fails and the operating point comes from
+* ngspice's transient start. Its default 10 us leaves the ready delay and vctl unsettled, so it
+* runs for 300 us.
+optran 0 0 0 100n 300u 0
 
 * residual at ilo
 op

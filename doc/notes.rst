@@ -105,5 +105,18 @@ Whole receiver
   fall (function bench at tt). No data error results, and the steady span after the fall starts
   30 us after it. Qualifying the fast step-down with a count of the steps already taken would
   remove the overshoot.
-- Most operating points converged only through ngspice's transient fallback. A hint on the
-  integrator node (vctl) was enough at tt but not at the slow corners.
+- Most operating points converged only through ngspice's transient start. Newton iteration
+  from zero diverges at every corner. Gmin stepping, which also shunts every device-internal
+  node, pulls vbp down through the 200 kOhm reference filter once about eighteen gates hang on it,
+  and the tia and cmfb then reach a railed branch that ends before the shunt reaches zero (tt and
+  fast_cold recover, the slow corners do not). Source stepping stops where the tia latches high
+  at low supply (outputs high, pair starved, up to 2.05 V at slow_hot and 2.15 V at slow_cold)
+  and where the ready latch flips near 2.2 V. A supply sweep reaches the same point as the
+  settled transient start, so the circuit has one operating point at 3.0 V and no node floats.
+  Hints on a few nodes did not help, and exact hints on about 35 nodes failed again once rounded.
+- The default 10 us transient start left the ready delay half charged (ready low) and vctl
+  3.6 mV short, which moved the differential output of the ac bench at slow_hot from 0.210 to
+  0.168 mV. The held-code decks now run the transient start for 300 us, which reaches the settled
+  point. The whole-circuit decks keep the default because their runs begin with a start-up of
+  their own. Sign-off still notes the transient start, and a start that converges directly stays
+  an open item.
