@@ -22,10 +22,6 @@ Iinj 0 vcmfb_out dc 0 ac 0
 
 .control
 set num_threads=1
-* At the slow corners Newton iteration from zero fails and the operating point comes from
-* ngspice's transient start. Its default 10 us leaves the ready delay and vctl unsettled, so it
-* runs for 300 us.
-optran 0 0 0 100n 300u 0
 op
 ac dec 40 10k 1g
 let tv = -v(vcmfb_out) / v(vcmfb)

@@ -16,10 +16,6 @@ Xanalog inp inn outp outn ibias up dn clamp ready
 
 .control
 set num_threads=1
-* At the slow corners Newton iteration from zero fails and the operating point comes from
-* ngspice's transient start. Its default 10 us leaves the ready delay and vctl unsettled, so it
-* runs for 300 us.
-optran 0 0 0 100n 300u 0
 op
 let residual_mv = v(xanalog.vres) * 1000
 echo "vres_mv = $&residual_mv"

@@ -30,10 +30,6 @@ Iinjn 0 outn dc 0 ac 0 180
 
 .control
 set num_threads=1
-* At the slow corners Newton iteration from zero fails and the operating point comes from
-* ngspice's transient start. Its default 10 us leaves the ready delay and vctl unsettled, so it
-* runs for 300 us.
-optran 0 0 0 100n 300u 0
 op
 ac dec 40 100k 1g
 let tv = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))

@@ -97,6 +97,9 @@ Whole receiver
   below its 0.4 MHz crossover it nulls the output. The bench now holds the sink gate still in .ac
   with a large L and C, and the servo loop has its own bench. The two crossovers are fifty times
   apart.
+- An rppd replica held at 1 V in the ac deck, meant to read the exact Rf1 value at each corner,
+  made the fast_cold operating point fail (NaN on avdd from the first Newton step). The deck now
+  takes the Rf1 current from the nominal 22 kOhm, which the rppd corner moves by 10%.
 - ngspice refuses .meas on a noise analysis, so the noise deck runs a single-point .noise at
   5 MHz and reads the spectrum directly.
 - When the ambient falls from 4 to 1 uA the clamp flag asks for a step down on every clock, but
@@ -114,9 +117,11 @@ Whole receiver
   and where the ready latch flips near 2.2 V. A supply sweep reaches the same point as the
   settled transient start, so the circuit has one operating point at 3.0 V and no node floats.
   Hints on a few nodes did not help, and exact hints on about 35 nodes failed again once rounded.
-- The default 10 us transient start left the ready delay half charged (ready low) and vctl
-  3.6 mV short, which moved the differential output of the ac bench at slow_hot from 0.210 to
-  0.168 mV. The held-code decks now run the transient start for 300 us, which reaches the settled
-  point. The whole-circuit decks keep the default because their runs begin with a start-up of
-  their own. Sign-off still notes the transient start, and a start that converges directly stays
-  an open item.
+- The default 10 us transient start leaves the ready delay half charged (ready low) and vctl
+  3.6 mV short, which moves the differential output of the ac bench at slow_hot from 0.210 to
+  0.168 mV. The transimpedance and bandwidth do not move, and the held-code decks do not use
+  ready. A 300 us transient start reached the settled point for a lone operating point at the
+  slow corners, but the operating point that ngspice computes again for the following .ac then
+  failed with "timestep too small", and with the usual methods switched off it failed at
+  fast_cold instead. The decks keep ngspice's default start, sign-off notes it, and a start that
+  converges directly stays an open item.
