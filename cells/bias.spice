@@ -72,6 +72,6 @@ XMi2n rav u vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u p
 * The first inverter is hv because its gate sees avdd. With avdd low it holds ready low.
 XMl1p nr rav dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; on at 1.08 V of vsg
 XMl1n nr rav vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum length
-Xready ready nr dvdd vss sg13g2_inv_1
+Xready ready nr dvdd vss sg13g2_inv_1    ; kit inverter, drives the controller input buffer
 CwReady ready vss 20f
 .ends

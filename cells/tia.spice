@@ -21,21 +21,21 @@ XM2D d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=
 * follows vcmfb. Both run at about 0.35 V overdrive so that their gm, and
 * their noise, stays near a third of gm1 while they still saturate at vgs5.
 XMR gfix vbp avdd avdd sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u      ; 5 uA reference
-XMRC gfixd vbpc gfix avdd sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XMRC gfixd vbpc gfix avdd sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u    ; cascode of XMR, as the tail
 XM3R gfixd gfixd vss vss sg13_hv_nmos w=1.6u l=3u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; tenth of XM3P
 XM3P d1p gfixd vss vss sg13_hv_nmos w=16u l=3u ng=10 ad=3.04p as=3.52p pd=19.8u ps=23.6u   ; 50 uA, fingers as wide as XM3R
-XM3N d1n gfixd vss vss sg13_hv_nmos w=16u l=3u ng=10 ad=3.04p as=3.52p pd=19.8u ps=23.6u
+XM3N d1n gfixd vss vss sg13_hv_nmos w=16u l=3u ng=10 ad=3.04p as=3.52p pd=19.8u ps=23.6u    ; as XM3P
 XM4P d1p vcmfb vss vss sg13_hv_nmos w=10u l=3u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u      ; 25 uA trimmed by cmfb
-XM4N d1n vcmfb vss vss sg13_hv_nmos w=10u l=3u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+XM4N d1n vcmfb vss vss sg13_hv_nmos w=10u l=3u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u    ; as XM4P
 
 * SECOND STAGES
 * bias replicates XM5P for vocm, so keep the two in step
 XM5P outp d1p vss vss sg13_hv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u     ; gm5 above 0.4 mS at 35 uA
-XM5N outn d1n vss vss sg13_hv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u
+XM5N outn d1n vss vss sg13_hv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u    ; as XM5P
 XM6P c6p vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; 35 uA
-XM6N c6n vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u
-XM6PC outp vbpc c6p avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u
-XM6NC outn vbpc c6n avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u
+XM6N c6n vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; as XM6P
+XM6PC outp vbpc c6p avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; cascode, same density as XM6P
+XM6NC outn vbpc c6n avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; as XM6PC
 
 * LOCAL FEEDBACK
 XRF1P outp d1p vss rppd w=1u l=85.4u b=0     ; 22 kOhm, same geometry as Rf2
