@@ -7,9 +7,8 @@ transimpedance to 10 MHz. It is built on IHP SG13G2 thick-oxide (sg13_hv) device
 
 The amplifier is a balanced shunt-feedback transimpedance stage after K. Phang and D. A. Johns
 (conference paper on a 3 V CMOS optical receiver for wireless infrared, Proc. IEEE ISCAS 1998,
-section III). A DC servo
-removes ambient light through a degenerated nMOS sink. In the plain servo of that paper
-(section IV) the low cut-off grows with the ambient photocurrent. Nislume instead switches static
+section III). A DC servo removes ambient light through a degenerated nMOS sink. In the plain
+servo of that paper (section IV) the low cut-off grows with the ambient photocurrent. Nislume instead switches static
 offload steps of 0.5 uA into the input, chosen by a small SystemVerilog controller, so the sink
 only carries a residual of 0.3 to 1.1 uA and the low cut-off stays in its window at any ambient
 level.
@@ -50,11 +49,13 @@ build/signoff/nislume/spec/table.md.
 | common-mode loop phase margin (deg) | at least 45 | 63.0 | 62.3 | fast_cold |
 | rejection loop phase margin (deg) | at least 45 | 88.6 | 88.1 | fast_cold |
 | input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot |
-| low cut-off at 0.5, 2 and 5 uA (MHz) | 0.1 to 1 (stretch 0.2 to 0.8) | 0.40 to 0.47 | 0.32 to 0.58 | slow_hot, fast_cold |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.32 | slow_hot |
+| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.58 | fast_cold |
 | output offset, 20 mismatch samples (mV) | at most 20 | 6.4 | | tt |
 | avdd current (uA) | at most 320 | 277 | | tt |
 | start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot |
 | 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner |
+| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold |
 
 The behavioural model, the controller's own testbench, reset test and flow, and the drawn core
 are not built yet. Their rows stand in signoff/pending with the other open items.
