@@ -4,9 +4,9 @@
 * The capacitors bypass the sense resistors, so the gate capacitance of XMB
 * adds no pole to the common-mode loop.
 XRSP outp cm vss rppd w=0.5u l=393u b=0    ; 200 kOhm
-XRSN outn cm vss rppd w=0.5u l=393u b=0
+XRSN outn cm vss rppd w=0.5u l=393u b=0    ; as XRSP
 XCSP outp cm cap_cmim w=4.4u l=4.4u        ; 30 fF
-XCSN outn cm cap_cmim w=4.4u l=4.4u
+XCSN outn cm cap_cmim w=4.4u l=4.4u    ; as XCSP
 
 * AMPLIFIER
 * Split tails with XRD between the sources cut the pair's gm without costing

@@ -3,7 +3,7 @@
 * ERROR AMPLIFIER
 XMT tail vbp avdd avdd sg13_hv_pmos w=3u l=2u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u    ; 3 uA from vbp
 XRD1 tail src1 vss rppd w=0.5u l=236u b=0    ; 120k each side, so gm_err follows rppd
-XRD2 tail src2 vss rppd w=0.5u l=236u b=0
+XRD2 tail src2 vss rppd w=0.5u l=236u b=0    ; as XRD1
 XM1 mir outp src1 src1 sg13_hv_pmos w=24u l=2u ng=2 ad=5p as=5p pd=28u ps=28u    ; weak inversion, 1/gm well below Rd
 XM2 vctl outn src2 src2 sg13_hv_pmos w=24u l=2u ng=2 ad=5p as=5p pd=28u ps=28u    ; as XM1
 

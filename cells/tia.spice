@@ -8,13 +8,13 @@ XMTC tail vbpc tailc avdd sg13_hv_pmos w=150u l=0.5u ng=15 ad=30p as=30p pd=166u
 * Four repeated units a side for a common-centroid array. The well sits on the
 * tail node to drop the body effect, which buys headroom at slow_cold.
 XM1A d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u   ; gm1 0.9 to 1.1 mS a side at 75 uA
-XM1B d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM1C d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM1D d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM2A d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM2B d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM2C d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
-XM2D d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
+XM1B d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM1C d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM1D d1p inp tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM2A d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM2B d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM2C d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
+XM2D d1n inn tail tail sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u    ; as XM1A
 
 * FIRST-STAGE LOADS
 * Two thirds of each load is mirrored from a local 5 uA reference, the rest
@@ -39,15 +39,15 @@ XM6NC outn vbpc c6n avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.
 
 * LOCAL FEEDBACK
 XRF1P outp d1p vss rppd w=1u l=85.4u b=0     ; 22 kOhm, same geometry as Rf2
-XRF1N outn d1n vss rppd w=1u l=85.4u b=0
+XRF1N outn d1n vss rppd w=1u l=85.4u b=0    ; as XRF1P
 XCF1P outp d1p cap_cmim w=3.6u l=3.6u        ; 20 fF, sets Q of the output pole pair
-XCF1N outn d1n cap_cmim w=3.6u l=3.6u
+XCF1N outn d1n cap_cmim w=3.6u l=3.6u    ; as XCF1P
 
 * OVERALL FEEDBACK
 XRF2P inp fbn vss rppd w=1u l=85.4u b=0      ; 22 kOhm
-XRF2N inn fbp vss rppd w=1u l=85.4u b=0
+XRF2N inn fbp vss rppd w=1u l=85.4u b=0    ; as XRF2P
 XCF2P inp fbn cap_cmim w=5.2u l=5.2u         ; 40 fF
-XCF2N inn fbp cap_cmim w=5.2u l=5.2u
+XCF2N inn fbp cap_cmim w=5.2u l=5.2u    ; as XCF2P
 
 * WIRE LOADS
 Cwinp inp vss 20f

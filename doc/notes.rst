@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
-and corner that showed them, and all of them come from schematic simulations.
+Each entry is a failure met while designing, with its cause and the fix. Every figure comes from
+a schematic simulation, of a block bench under benches/ (some with a bench stand-in for the
+neighbouring block, where said) or of a row bench of signoff/nislume.toml.
 
 Transimpedance amplifier
 ------------------------
@@ -97,6 +98,13 @@ Whole receiver
   below its 0.4 MHz crossover it nulls the output. The bench now holds the sink gate still in .ac
   with a large L and C, and the servo loop has its own bench. The two crossovers are fifty times
   apart.
+- At slow_hot with 5 uA the acquisition was still running at the cutoff bench's test step
+  (95 us), and the code stepped from 8 to 9 inside the decay record. The decay time read
+  0.319 MHz from a record that held a code step, and the row passed on it. The test step is now
+  at 115 us, and the measurement fails when the code moves from 3 us before the step to the end
+  of the record. The same corner now reads 0.334 MHz at code 9. The offset bench had the same
+  exposure, so it now averages over 112 to 120 us and a row of our own (offset_code_steady)
+  fails when the code moves inside that window.
 - An rppd replica held at 1 V in the ac deck, meant to read the exact Rf1 value at each corner,
   made the fast_cold operating point fail (NaN on avdd from the first Newton step). The deck now
   takes the Rf1 current from the nominal 22 kOhm, which the rppd corner moves by 10%.

@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 proc main {directory} {
-    # differential output, and a marker that falls through one half at the test step
-    set wave [measure::read_wrdata [file join $directory cutoff.dat] 2]
-    lassign [dict get $wave values] output marker
+    # differential output, a marker that falls through one half at the test step, offload code
+    set wave [measure::read_wrdata [file join $directory cutoff.dat] 3]
+    lassign [dict get $wave values] output marker code
     set times [dict get $wave scale]
     set step_time ""
     foreach t $times m $marker {
@@ -14,6 +14,16 @@ proc main {directory} {
     }
     if {$step_time eq "" || $step_time == [lindex $times 0]} {
         error "the marker shows no test step"
+    }
+    # A step of the offload code inside the record would be read as part of the decay.
+    set settled ""
+    foreach t $times value $code {
+        if {$t < $step_time - 3e-6} continue
+        if {$settled eq ""} {set settled $value}
+        if {$value != $settled} {
+            error [format "the offload code moved from %g to %g at %.2f us, inside the decay record" \
+                    $settled $value [expr {$t * 1e6}]]
+        }
     }
     set tau [measure::decay_tau $times $output $step_time 1e-6]
     puts [format "tau_us = %.5g" [expr {$tau * 1e6}]]

@@ -15,6 +15,19 @@ set result [run_figures [list SIGNOFF_DIR=$folder] [file join $root scripts post
 check "high-pass time constant 400 ns" {abs([dict get $result tau_us] - 0.4) < 0.004}
 check "high-pass cut-off 0.398 MHz" {abs([dict get $result f_low_mhz] - 0.3979) < 0.004}
 
+# the same record with the offload code stepping 2 us after the test step
+set channel [open [file join $folder cutoff.dat] r]
+set lines [split [string trim [read $channel]] \n]
+close $channel
+set channel [open [file join $folder cutoff.dat] w]
+foreach line $lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] > 12e-6} {lset fields 5 4}
+    puts $channel [join $fields " "]
+}
+close $channel
+check "a code step inside the decay record fails" {[catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root scripts post_cutoff.tcl]}]}
+
 file delete [file join $folder cutoff.dat]
 check "a missing record fails" {[catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root scripts post_cutoff.tcl]}]}
 
