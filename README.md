@@ -49,7 +49,7 @@ build/signoff/nislume/spec/table.md.
 | common-mode loop phase margin (deg) | at least 45 | 63.0 | 62.3 | fast_cold |
 | rejection loop phase margin (deg) | at least 45 | 88.6 | 88.1 | fast_cold |
 | input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot |
-| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.32 | slow_hot |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.33 | slow_hot |
 | low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.58 | fast_cold |
 | output offset, 20 mismatch samples (mV) | at most 20 | 6.4 | | tt |
 | avdd current (uA) | at most 320 | 277 | | tt |
