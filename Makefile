@@ -4,13 +4,23 @@ IVERILOG ?= iverilog
 
 RTL := rtl/offload_ctrl.sv
 
-.PHONY: all rtl stimulus test signoff check clean
+.PHONY: all rtl stimulus layout test signoff check clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 rtl: build/rtl/offload_ctrl.vvp
 
 stimulus: build/stim/function.inc
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tia_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
 
 build/rtl/offload_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)

@@ -21,12 +21,10 @@ let out_diff_mv = (v(outp) - v(outn)) * 1000
 let rf1_ohm = 22e3
 let rf1_p_ua = (v(outp) - v(xanalog.xtia.d1p)) / rf1_ohm * 1e6
 let rf1_n_ua = (v(outn) - v(xanalog.xtia.d1n)) / rf1_ohm * 1e6
-let gm5_ms = @n.xanalog.xtia.xm5p.nsg13_hv_nmos[gm] * 1000
 echo "out_cm_v = $&out_cm_v"
 echo "out_diff_mv = $&out_diff_mv"
 echo "rf1_p_ua = $&rf1_p_ua"
 echo "rf1_n_ua = $&rf1_n_ua"
-echo "gm5_ms = $&gm5_ms"
 
 ac dec 40 10k 200meg
 let zt = vm(outp, outn)

@@ -1,4 +1,5 @@
 cmfb common-mode loop gain broken at vcmfb
+.include cells/tia.spice
 
 * SUPPLIES AND BIAS
 Vavdd avdd 0 {vdd}

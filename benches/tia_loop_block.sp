@@ -1,4 +1,5 @@
 tia differential loop gain broken between the second-stage outputs and fbp fbn
+.include cells/tia.spice
 
 * SUPPLIES AND BIAS
 Vavdd avdd 0 {vdd}

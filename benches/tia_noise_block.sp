@@ -1,4 +1,5 @@
 tia and cmfb input-referred noise current at 5 MHz
+.include cells/tia.spice
 
 * SUPPLIES AND BIAS
 Vavdd avdd 0 {vdd}
