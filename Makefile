@@ -13,14 +13,17 @@ rtl: build/rtl/offload_ctrl.vvp
 stimulus: build/stim/function.inc
 
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/tia_core.gds
 
-build/layout/tia_core.gds: layout/tia_core.tcl
+build/layout/tia_core.gds: layout/tia_core.tcl layout/add_extblock.py
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tia_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 build/rtl/offload_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -36,10 +39,40 @@ test: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, so the core's checks stay off the function run's path.
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# CROSSINGS AND MISMATCH
+# Outside CI. Each command leaves its table in spec/table.md under its own folder.
+
+CROSSING_BENCHES := bias_startup_block tia_op cmfb_loop_block servo_loop_block window_step offload_noise
+
+.PHONY: crossings mismatch
+
+crossings: rtl stimulus
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 5 --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml ac cutoff -j 5 --out build/crossings/receiver || status=1; \
+	exit $$status
+
+# The function runs are listed first so that they start first, because each takes about 20 minutes.
+mismatch: rtl stimulus
+	$(SIGNOFF) sim benches/mismatch.toml function offset cutoff -j 5 --out build/mismatch
+
+.PHONY: layout-png
+
+layout-png: build/layout/tia_core.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/tia_core.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp 600

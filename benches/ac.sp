@@ -13,6 +13,10 @@ Xanalog inp inn outp outn ibias up dn clamp ready
 
 .control
 set num_threads=1
+* Gmin and source stepping are skipped and the transient start runs 40 us at 20 ns steps. With
+* the default start (100 ns steps to 10 us) the operating point at ff, 3.6 V, 0 C with res and cap
+* wcs stops with "timestep too small". The setting also holds for the operating point of the .ac.
+optran 0 0 0 20n 40u 0
 op
 let out_cm_v = (v(outp) + v(outn)) / 2
 let out_diff_mv = (v(outp) - v(outn)) * 1000
@@ -30,7 +34,7 @@ ac dec 40 10k 200meg
 let zt = vm(outp, outn)
 meas ac zt_ohm find zt at=3e6
 let limit = zt_ohm / sqrt(2)
-meas ac bw_hz when zt=limit fall=last
+meas ac bw_hz when zt=limit fall=1 from=3e6
 meas ac peak_ohm max zt from=1e6 to=100e6
 let zt_kohm = zt_ohm / 1000
 let bw_mhz = bw_hz / 1e6

@@ -23,7 +23,7 @@ ac dec 100 100k 1g
 let zt = abs(v(outp) - v(outn))
 meas ac zt3_ohm find zt at=3e6
 let thr = 0.7071*zt3_ohm
-meas ac fbw_hz when zt=thr fall=last
+meas ac fbw_hz when zt=thr fall=1 from=3e6
 meas ac ztpk_ohm max zt
 let ztk = zt3_ohm/1e3
 let bw = fbw_hz/1e6

@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure comes from
 a schematic simulation, of a block bench under benches/ (some with a bench stand-in for the
-neighbouring block, where said) or of a row bench of signoff/nislume.toml.
+neighbouring block, where said) or of a row bench of signoff/nislume.toml. The layout entries come from the DRC, LVS and
+extraction runs of signoff/tia_core.toml on the drawn core.
 
 Transimpedance amplifier
 ------------------------
@@ -80,6 +81,40 @@ Bias and offload
 - With 500 kOhm and 2 pF on the offload gate line each turn-on kicked the line by 2.8 mV and left
   39 fC of delayed charge on inp. 250 kOhm with 4 pF keeps the same pole and halves both.
 
+Layout of the core
+------------------
+
+- The hv FET generator puts a Via1 and a small Metal2 pad on every gate contact
+  (viagate), and those pads fail M2.d (area) and M2.b (space). We cover each row of
+  gate pads with one Metal2 bar, at the top and at the bottom of every unit.
+- With botc 0 the generator leaves the pSD short of the gate ends (pSD.i, pSD.i1).
+  Both gate contacts are kept, joined by conn_gates 1.
+- The generator's default viasrc and viadrn of 100 run Metal2 along every source
+  and drain strip, which would short the Metal2 straps that cross the row. They
+  are set to 0 and each strip gets its own Via1 under its strap.
+- The pair units were first placed 0.02 um too far apart, which left NWell
+  notches between them (NW.b). The pitch now follows the well width, and one
+  NWell is drawn over each row as well.
+- The capacitor drops of the north and south rows interleave 0.72 um apart and
+  were drawn 0.8 um wide on Metal4, so they overlapped (M4.b) and LVS found
+  inp shorted to fbp, inn to fbn and outp to d1n. The drops are now 0.5 um wide.
+- Magic writes rppd without EXTBlock (111/0). A KLayout step after Magic copies
+  each resistor's pSD to EXTBlock, which is the poly body grown by 0.18 um.
+- The cap_cmim generator stops at 30 um a side and silently clamps larger values,
+  so its wmax and lmax are set to the side drawn and the MIM area limit (MIM.g,
+  5625 um2) is left to DRC.
+- Channel tracks that ran the whole width of the cell coupled about 0.07 fF/um to
+  their neighbours, 16 fF between d1p and d1n and 8 fF from outp to d1n. The
+  tracks now stop at their last drop, and tail and two vss tracks separate the two
+  halves, which brings d1p to d1n down to 8 fF and every crossed output-to-d1
+  pair under 0.2 fF.
+- The core's own configuration first judged the tia block bench, which needs the loads leaf and
+  the cmfb. Those have no layout, so kind analog reported the row as met on the schematic only
+  and failed it. The row now measures the core's overall feedback network alone (Cf2 with the
+  wiring between inp and fbn, and inn and fbp), which needs no neighbour. The tia block bench
+  on the extracted core stays with the receiver's configuration, where the undrawn blocks are
+  judged as schematics.
+
 Whole receiver
 --------------
 
@@ -133,3 +168,10 @@ Whole receiver
   failed with "timestep too small", and with the usual methods switched off it failed at
   fast_cold instead. The decks keep ngspice's default start, sign-off notes it, and a start that
   converges directly stays an open item.
+- Once the tia was split, we tried again to reach the operating point by Newton iteration alone,
+  with the ac deck at slow_hot on the schematic and node hints taken from the settled transient
+  start. Hints on the 22 nets of the bias block failed, and so did hints on those nets plus the
+  ten nets of the core and the servo (inputs, outputs, d1p, d1n, tail, vcmfb, vctl, vres). Hints
+  on all 175 circuit nets converged directly, to the same point as the transient start. The
+  divergence therefore lies in the coupled loops, not in the bias block alone, and the decks
+  keep the transient start.
