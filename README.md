@@ -85,17 +85,23 @@ Photocurrent into inp makes v(outp) - v(outn) positive.
 | rtl/ | the offload controller |
 | benches/ | ngspice testbenches, one a row group of the specification, and each block's own benches |
 | scripts/ | Tcl measurements and stimulus used by the benches |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| layout/ | the Magic Tcl script of the drawn core, its GDS fix-up and its picture |
+| signoff/ | sign-off configurations, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, test inputs (cases) and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossing and mismatch runs, the core's picture |
 
 ## Use
 
-The machine needs ngspice, Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT` and
-the `signoff` command.
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module
+(`$PYTHON_EXE`), Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command.
 
-    make signoff    # builds the controller and the stimulus, then signs off every configuration
+    make signoff    # builds the controller, the stimulus and the core's layout, then signs off
+                    # every configuration in signoff/, side by side
     make test       # the tests of the project's own measurement scripts
+
+`make layout` builds build/layout/tia_core.gds alone and `make layout-png` draws doc/tia_core.png
+from it. `make crossings` and `make mismatch` run the longer records outside CI (see
+doc/crossings.rst).
 
 `make check` runs both, and is what CI runs. `signoff sim signoff/nislume.toml BENCH --corner
 CORNER` runs one bench at one corner while designing, and `signoff sim benches/blocks.toml BENCH`
