@@ -175,3 +175,19 @@ Whole receiver
   on all 175 circuit nets converged directly, to the same point as the transient start. The
   divergence therefore lies in the coupled loops, not in the bias block alone, and the decks
   keep the transient start.
+- The ac bench at ff_wcs_3v6_0c (ff, 3.6 V, 0 C, res and cap wcs) gave no value. Gmin and source
+  stepping failed, as they do at every corner, and ngspice's default transient start (100 ns
+  steps to 10 us) then stopped with "timestep too small" and NaN on avdd. The fast_cold corner,
+  the same but with bcs passives, converged. The ac deck now skips both steppings and runs the
+  transient start for 40 us at 20 ns steps (optran 0 0 0 20n 40u 0 before op), as the offset
+  bench does. The setting also holds for the operating point of the .ac, so that one no longer
+  fails either. The crossing then reads 23.51 kOhm and 33.8 MHz, and the four corners of the
+  specification still pass (19.29 to 23.64 kOhm and 31.9 to 40.5 MHz with the extracted core). At slow_hot the longer start
+  settles the ready delay, which moves the differential output from 0.168 to 0.209 mV and leaves
+  the transimpedance and bandwidth where they were.
+- With 5 mismatch samples at tt, sample 1 of the function bench counted one code change inside a
+  steady span. The fast step-down after the ambient falls from 4 to 1 uA overshoots to code 0,
+  and sample 1 needs two steps back up, because with the data's mean of 0.5 uA its residual at
+  code 1 (1.0 uA) sits over its upper window edge. The second step lands at 150.5 us, 0.5 us into
+  the span that starts at 150 us. No symbol was wrong and the eye was 28.65 mV. There is no fix
+  in the circuit yet, and the row stays a miss (function_mismatch, mismatch run, schematic).

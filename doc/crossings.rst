@@ -1,0 +1,291 @@
+Crossings and mismatch runs
+===========================
+
+The receiver was run outside CI at the crossings of the supply, temperature and process ranges
+that the Nislume specification asks for before the corners count as closed, and with fixed-seed
+mismatch at the typical corner and the two offset extremes. Every figure below comes from the
+schematic, because these runs were made before the core's layout was signed off, except where a
+table says otherwise. None of them is a sign-off.
+
+Commands
+--------
+
+Both targets run `make rtl stimulus` first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Target
+     - Command
+   * - crossings
+     - ``signoff sim benches/crossings.toml bias_startup_block tia_op cmfb_loop_block
+       servo_loop_block window_step offload_noise --schematic -j 5 --out build/crossings/blocks``
+       and ``signoff sim benches/crossings.toml ac cutoff -j 5 --out build/crossings/receiver``
+   * - mismatch
+     - ``signoff sim benches/mismatch.toml function offset cutoff -j 5 --out build/mismatch``
+
+The runs recorded here used the same configurations and benches, split by bench, each with its
+own output folder. The ac bench at the crossings was run again after the change to its transient
+start described below, with ``signoff sim benches/crossings.toml ac -j 3``. The cut-off mismatch
+run was ``signoff sim benches/mismatch.toml cutoff --samples 5 --corner tt -j 3``.
+
+Crossing corners
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - avdd (V)
+     - Temperature (C)
+     - res and cap
+   * - ss_3v0_0c
+     - ss
+     - 3.0
+     - 0
+     - wcs
+   * - ff_3v0_70c
+     - ff
+     - 3.0
+     - 70
+     - bcs
+   * - ss_bcs_3v0_70c
+     - ss
+     - 3.0
+     - 70
+     - bcs
+   * - ff_wcs_3v6_0c
+     - ff
+     - 3.6
+     - 0
+     - wcs
+
+Slow and cold with wcs passives is the locked slow_cold corner, so the whole-receiver rows skip
+ss_3v0_0c and the block benches run at all four.
+
+Block benches
+-------------
+
+Each block's shortest bench ran once at every crossing. The first three lines are rows of the
+configuration, the others are printed figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_3v0_0c
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+   * - gm5 (mS), tia_op
+     - at least 0.4
+     - 0.485
+     - 0.433
+     - 0.419
+     - 0.503
+   * - common-mode loop phase margin (deg), cmfb_loop_block
+     - at least 45
+     - 63.6
+     - 64.4
+     - 65.1
+     - 63.0
+   * - rejection loop phase margin (deg), servo_loop_block
+     - at least 45
+     - 87.2
+     - 86.8
+     - 86.8
+     - 87.1
+   * - ready after start (us), bias_startup_block
+     -
+     - 13.2
+     - 11.1
+     - 11.9
+     - 13.3
+   * - vocm error (mV), bias_startup_block
+     -
+     - -2.8
+     - 3.7
+     - 3.5
+     - -2.4
+   * - tail source margin (mV), bias_startup_block
+     -
+     - 366
+     - 286
+     - 258
+     - 399
+   * - up and dn steps (us), window_step
+     -
+     - 4.7, 6.9
+     - 3.3, 3.0
+     - 3.3, 3.0
+     - 4.7, 7.0
+   * - offload noise (pA/rtHz), offload_noise
+     -
+     - 0.58
+     - 0.64
+     - 0.62
+     - 0.60
+
+Every block works at every crossing and every row is met.
+
+Whole receiver
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+   * - transimpedance at 3 MHz (kOhm)
+     - at least 17
+     - 19.41
+     - 19.33
+     - 23.51
+   * - upper -3 dB frequency (MHz)
+     - at least 10
+     - 26.0
+     - 25.2
+     - 33.8
+   * - low cut-off at 0.5, 2 and 5 uA (MHz)
+     - 0.1 to 1
+     - 0.434, 0.523, 0.523
+     - 0.422, 0.509, 0.511
+     - 0.375, 0.427, 0.424
+
+The cut-off settled at codes 0, 2 and 8 at every crossing and held them through the decay record.
+
+In the first run the ac bench at ff_wcs_3v6_0c gave no value. Gmin and source stepping failed, as
+they do at every corner, and ngspice's default transient start (100 ns steps to 10 us) then
+stopped with "timestep too small" and NaN on avdd. The bench now skips both steppings and runs
+the transient start for 40 us at 20 ns steps, as the offset bench does, and the setting also
+holds for the operating point of the .ac. The figures above come from the run after that change.
+The same deck still passes at the four corners of the specification. Those four runs used the
+receiver's configuration, so their figures come from the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - transimpedance at 3 MHz (kOhm)
+     - 21.43
+     - 23.46
+     - 23.64
+     - 19.29
+   * - upper -3 dB frequency (MHz)
+     - 35.5
+     - 40.5
+     - 31.9
+     - 37.4
+
+The longer start settles the ready delay at slow_hot, so the differential output there reads
+0.209 mV instead of 0.168 mV. The transimpedance and bandwidth do not move.
+
+Mismatch
+--------
+
+Offset, with codes 8 and 9 held at 5 uA of ambient and 20 samples at each corner (tt from the
+offset bench of the sign-off configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - output offset, worst (mV)
+     - at most 20
+     - 6.70
+     - 6.63
+     - 6.59
+   * - held codes with the residual inside the window, fewest
+     - at least 1
+     - 1
+     - 1
+     - 1
+
+At fast_cold code 9 leaves the residual below vlo in 7 of 20 samples and code 8 leaves it above
+vhi in 4, but never both in one sample.
+
+Low cut-off at 2 uA of ambient, 5 samples at tt (row low_cutoff_mismatch, limit 0.1 to 1 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - settled code
+     - 3
+     - 2
+     - 2
+     - 2
+     - 2
+   * - low cut-off (MHz)
+     - 0.440
+     - 0.465
+     - 0.466
+     - 0.468
+     - 0.458
+
+Function, 124 symbols judged in the steady spans, 5 samples at tt (row function_mismatch, at
+most 0 errors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - wrong symbols
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - code changes in a steady span
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye (mV)
+     - 28.65
+     - 30.14
+     - 30.15
+     - 30.07
+     - 30.07
+
+Misses
+------
+
+- function_mismatch, tt sample 1. The code steps from 1 to 2 at 150.5 us, 0.5 us inside the last
+  steady span (150 to 179 us). After the ambient falls from 4 to 1 uA at 120 us, the fast
+  step-down overshoots to code 0 (130.5 us), as it does in every sample. Sample 1 must then climb
+  two steps, not one, because with the data's mean of 0.5 uA its residual at code 1 is 1.0 uA and
+  mismatch puts that over its upper window edge. The second step comes one 10 us dwell after the
+  first (140.5 us) and lands inside the span. The same sample settles one code higher elsewhere
+  too (code 8 against 7 at 4 uA in the same run, and code 3 against 2 in the cut-off run at the
+  same seed). No symbol is wrong. Qualifying the fast step-down with the steps already taken
+  would stop the code at 2 and remove the miss. The circuit is unchanged and the row stays a
+  miss.
+- The ac bench at ff_wcs_3v6_0c gave no value in the first run, because the default transient
+  start stopped with "timestep too small". It was mended in the bench's start, as described
+  above, and is no longer a miss.
