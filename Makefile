@@ -58,19 +58,20 @@ clean:
 # CROSSINGS AND MISMATCH
 # Outside CI. Each command leaves its table in spec/table.md under its own folder.
 
+CORES ?= 4
 CROSSING_BENCHES := bias_startup_block tia_op cmfb_loop_block servo_loop_block window_step offload_noise
 
 .PHONY: crossings mismatch
 
 crossings: rtl stimulus
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 5 --out build/crossings/blocks || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml ac cutoff -j 5 --out build/crossings/receiver || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j $(CORES) --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml ac cutoff -j $(CORES) --out build/crossings/receiver || status=1; \
 	exit $$status
 
 # The function runs are listed first so that they start first, because each takes about 20 minutes.
 mismatch: rtl stimulus
-	$(SIGNOFF) sim benches/mismatch.toml function offset cutoff -j 5 --out build/mismatch
+	$(SIGNOFF) sim benches/mismatch.toml function offset cutoff -j $(CORES) --out build/mismatch
 
 .PHONY: layout-png
 

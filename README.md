@@ -35,29 +35,44 @@ level.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run
-`signoff run signoff/nislume.toml` at the four corners of the specification: tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
-resistor and capacitor corners that go with each. The run's own table is
-build/signoff/nislume/spec/table.md.
+The input pair, the second stages and the feedback networks are drawn as one core cell
+(doc/tia_core.png, 107.8 by 69.6 um), which passes the kit's DRC and matches its schematic in
+LVS. Every figure below comes from the sign-off run `signoff run signoff/nislume.toml` of the
+clean-clone CI run that added the drawn core, with the core's extracted netlist (capacitance
+only) and every other block as its schematic. The corners are those of the specification: tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V,
+0 C), with the resistor and capacitor corners that go with each. signoff labels these rows "met
+on the schematic" because blocks other than the core are not drawn. The last column gives the
+same bench's worst with the core as its schematic, from `signoff sim --schematic` runs of the
+same benches.
 
-| Row | Limit | tt | Worst | At |
-|---|---|---|---|---|
-| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold |
-| upper -3 dB frequency (MHz) | at least 10 | 29.7 | 26.7 | slow_hot |
-| transimpedance loop phase margin (deg) | at least 45 | 81.3 | 80.6 | slow_cold |
-| common-mode loop phase margin (deg) | at least 45 | 63.0 | 62.3 | fast_cold |
-| rejection loop phase margin (deg) | at least 45 | 88.6 | 88.1 | fast_cold |
-| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot |
-| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.33 | slow_hot |
-| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.58 | fast_cold |
-| output offset, 20 mismatch samples (mV) | at most 20 | 6.4 | | tt |
-| avdd current (uA) | at most 320 | 277 | | tt |
-| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot |
-| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner |
-| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold |
+| Row | Limit | tt | Worst | At | Worst, schematic core |
+|---|---|---|---|---|---|
+| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | 19.3 |
+| upper -3 dB frequency (MHz) | at least 10 | 35.5 | 31.9 | slow_hot | 27.0 |
+| transimpedance loop phase margin (deg) | at least 45 | 78.0 | 76.9 | slow_cold | |
+| common-mode loop phase margin (deg) | at least 45 | 62.7 | 61.9 | fast_cold | |
+| rejection loop phase margin (deg) | at least 45 | 88.7 | 88.1 | fast_cold | |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.95 | slow_hot | 1.96 |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.327 | slow_hot | 0.327 |
+| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.576 | fast_cold | 0.577 |
+| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.2 | | tt | 6.7 |
+| avdd current (uA) | at most 320 | 277 | | tt | |
+| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot | |
+| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | |
+| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold | |
 
-The behavioural model, the controller's own testbench, reset test and flow, and the drawn core
+The extracted core gives 14 to 18% more bandwidth than its schematic. The extracted feedback
+capacitance is within 2 fF of the schematic's (row core_feedback_capacitance of
+signoff/tia_core.toml, 40.0 fF at tt and 43.9 fF at slow_hot against 50 fF), and the extracted
+devices are split into single fingers with their drawn junctions. The cause of the difference
+has not been isolated.
+
+The core's own configuration, signoff/tia_core.toml, signs off its DRC, LVS and extraction and
+that row at the four corners, and catches the planted Rf2 layout slip in LVS. The crossing and
+mismatch runs outside CI are recorded in doc/crossings.rst, with one listed miss.
+
+The behavioural model, the controller's own testbench, reset test and flow, and the datasheet
 are not built yet. Their rows stand in signoff/pending with the other open items.
 
 ## Ports
