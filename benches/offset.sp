@@ -38,8 +38,8 @@ echo "settle8_mv = $&settle8_mv"
 echo "vres8_mv = $&vres8_mv"
 echo "inside8 = $&inside8"
 
-* A reset clears the plot, so the figures of code 8 are carried in variables. A failed measure
-* leaves them empty, which voids the run at the end.
+* A reset clears the plot, so the figures of code 8 are carried in variables. A measure whose
+* window misses the run reads exactly 0 here, which sign-off refuses, so the run is void.
 set vos8 = "$&vos8_mv"
 set inside8 = "$&inside8"
 

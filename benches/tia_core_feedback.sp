@@ -1,7 +1,8 @@
 tia_core overall feedback admittance
-* Every port is held at its operating voltage and one far end of Rf2 carries the drive, so
-* the current in the input's source is the admittance of Rf2, Cf2 and the wiring that joins
-* the two nets. Its imaginary part gives the capacitance that sets the closed-loop pole.
+* Every port is held near its operating voltage by a source, because the figure is a two-port
+* admittance and needs the other ports at AC ground. One far end of Rf2 carries the drive, so the
+* current in the input's source is the admittance of Rf2, Cf2 and the wiring that joins the two
+* nets. Its imaginary part gives the capacitance that sets the closed-loop pole.
 Vinp inp 0 0.75
 Vinn inn 0 0.75
 Vfbn fbn 0 dc 0.75 ac 1

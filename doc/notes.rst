@@ -191,3 +191,13 @@ Whole receiver
   code 1 (1.0 uA) sits over its upper window edge. The second step lands at 150.5 us, 0.5 us into
   the span that starts at 150 us. No symbol was wrong and the eye was 28.65 mV. There is no fix
   in the circuit yet, and the row stays a miss (function_mismatch, mismatch run, schematic).
+- With the Cf2 fault planted, the closed-loop pole fell below 3 MHz and the ac bench still read
+  88 to 101 MHz at the slow corners, because the bandwidth was taken at the last fall through
+  0.707 of the 3 MHz value and a resonance far above the pole crossed that level again. The ac
+  and tia_ac benches now take the first fall above 3 MHz, which reads 4.3 MHz there and leaves
+  the figures of the real circuit unchanged.
+- The held-code offset bench with mismatch failed gmin and source stepping even at tt, and the
+  default transient start then stopped with "timestep too small" in 5 of 20 samples. A 10 us
+  start left the output about 0.6 mV short of settled. The bench now skips both steppings and
+  runs a 40 us transient start at 20 ns steps, and prints the settling of the 4 us record
+  (2e-5 mV or less).

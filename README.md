@@ -43,8 +43,9 @@ only) and every other block as its schematic. The corners are those of the speci
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V,
 0 C), with the resistor and capacitor corners that go with each. signoff labels these rows "met
 on the schematic" because blocks other than the core are not drawn. The last column gives the
-same bench's worst with the core as its schematic, from `signoff sim --schematic` runs of the
-same benches.
+worst with the core as its schematic, from `signoff sim` runs of the same benches made during
+the layout work (noise and cut-off with --schematic after the layout key was added, ac and
+offset before it).
 
 | Row | Limit | tt | Worst | At | Worst, schematic core |
 |---|---|---|---|---|---|
