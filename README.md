@@ -130,5 +130,5 @@ row of the specification at its corners. Only a run whose last line is SIGNOFF P
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 The configurations in signoff/ run side by side. A clean-clone run of .ci/run on this machine (8
-cores) took 16.9 minutes of wall time and 97.5 CPU minutes (user and system), against our bounds
+cores) took 17.9 minutes of wall time and 101 CPU minutes (user and system), against our bounds
 of 30 minutes on 8 cores and 200 CPU minutes.
