@@ -1,16 +1,23 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 
 RTL := rtl/offload_ctrl.sv
 
-.PHONY: all rtl stimulus layout test signoff check clean
+.PHONY: all rtl stimulus layout model test signoff check clean
 
-all: rtl stimulus layout
+all: rtl stimulus layout model
 
 rtl: build/rtl/offload_ctrl.vvp
 
 stimulus: build/stim/function.inc
+
+model: build/model/nislume.osdi
+
+build/model/nislume.osdi: model/nislume.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 MAGIC ?= magic
 PYTHON_EXE ?= python3
@@ -36,6 +43,8 @@ build/stim/function.inc: scripts/function.tcl scripts/ppm.tcl scripts/measure.tc
 test: all
 	$(TCLSH) tests/test_measure.tcl
 	$(TCLSH) tests/test_cases.tcl
+	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_logic.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -77,3 +86,21 @@ mismatch: rtl stimulus
 
 layout-png: build/layout/tia_core.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/tia_core.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp 600
+
+# DATASHEET PLOTS
+# Drawn from the folder of a finished sign-off run, outside CI.
+
+RUN ?= build/signoff/nislume
+
+.PHONY: plots
+
+plots:
+	$(TCLSH) scripts/datasheet_plots.tcl $(RUN) doc/plots
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow on the controller, as the flow bench runs it; results in build/flow.
+
+.PHONY: flow
+
+flow:
+	$(TCLSH) flow/offload_ctrl.tcl

@@ -42,5 +42,6 @@ let peaking_db = 20 * log10(peak_ohm / zt_ohm)
 echo "zt_kohm = $&zt_kohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+wrdata ac_zt.dat zt
 .endc
 .end

@@ -11,7 +11,7 @@ Xrx inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislum
 .control
 set num_threads=1
 save v(outp) v(outn) v(code0) v(code1) v(code2) v(code3)
-tran 5n 180u
+tran 5n 200u
 linearize
 let output = v(outp) - v(outn)
 wrdata function.dat output v(code0) v(code1) v(code2) v(code3)

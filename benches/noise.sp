@@ -25,5 +25,11 @@ let in_pa = inoise_spectrum * 1e12
 let out_nv = onoise_spectrum * 1e9
 echo "in_pa = $&in_pa"
 echo "out_nv = $&out_nv"
+
+* spectrum for the datasheet
+noise v(outp, outn) Iph dec 10 100k 100meg
+setplot noise2
+let in_spectrum = inoise_spectrum * 1e12
+wrdata noise_in.dat in_spectrum
 .endc
 .end

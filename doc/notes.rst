@@ -145,12 +145,15 @@ Whole receiver
   takes the Rf1 current from the nominal 22 kOhm, which the rppd corner moves by 10%.
 - ngspice refuses .meas on a noise analysis, so the noise deck runs a single-point .noise at
   5 MHz and reads the spectrum directly.
-- When the ambient falls from 4 to 1 uA the clamp flag asks for a step down on every clock, but
-  the flag's own delay and the two-flop synchroniser let two more steps through after the residual
-  is positive again. The code reaches 0 and returns to 1 after one dwell, about 20 us after the
-  fall (function bench at tt). No data error results, and the steady span after the fall starts
-  30 us after it. Qualifying the fast step-down with a count of the steps already taken would
-  remove the overshoot.
+- When the ambient fell from 4 to 1 uA the clamp flag asked for a step down on every clock, but
+  the flag answers a line change 0.9 to 1.05 us later and the synchroniser and line register add
+  about three clocks, so three steps were decided before the flag fell. The code went from 7 to 0
+  and came back to 1 about 20 us after the fall (function bench at tt). The controller now takes a
+  clamp step only once the flag sampled two clocks after the last line change has come through
+  its synchroniser, so clamp steps come every 5 clocks. At tt the fall takes the code from 7 to 3
+  in 5 us steps and to 2 one dwell later, and never below its settled value (function bench at tt
+  and slow_hot, fall_undershoot 0). Sampling the flag one clock after the change let one extra
+  step through at slow_hot, where the flag fell 1.05 us after the change.
 - Most operating points converged only through ngspice's transient start. Newton iteration
   from zero diverges at every corner. Gmin stepping, which also shunts every device-internal
   node, pulls vbp down through the 200 kOhm reference filter once about eighteen gates hang on it,
@@ -201,3 +204,26 @@ Whole receiver
   start left the output about 0.6 mV short of settled. The bench now skips both steppings and
   runs a 40 us transient start at 20 ns steps, and prints the settling of the 4 us record
   (2e-5 mV or less).
+
+Controller
+----------
+
+- The function bench's undershoot figure first took every sample of the code pins. The pins
+  change one bit after another through their buffers, so a sample between two codes (4 to 3
+  passes through 0 or 7) could read as an undershoot. A code now counts only once it has held
+  for 50 ns.
+- In the flow, `set_timing_derate -early 0.95 -late 1.05` as one command stopped OpenSTA with
+  STA-0110. The SDC sets the early and late derates in two commands.
+- The platform reads the clock period from the SDC with sed for ABC, so a period given through
+  a Tcl variable reached ABC as 0. The SDC writes the period as a number.
+- The router's antenna log is empty for a clean block, so the flow script reads the net and pin
+  antenna counts from the last ANT-0002 and ANT-0001 lines of the routing log and adds them to
+  the router's violations.
+- KLayout writes its settings under HOME, which CI may leave empty. The flow script points HOME
+  at its run folder when HOME is empty or not writable.
+- Run from the flow's own folder, the last stage wrote a scratch file into the installed flow and
+  make read a settings.mk from the project. The script runs make with the flow's Makefile from a
+  work folder of its own.
+- Yosys merges lines[7] with code[3], which equal count[3] one clock late, so the routed block has
+  36 flip-flops for the RTL's 37 register bits and lines[7] is driven through a buffer.
+

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module offload_ctrl #(
-  parameter int DWELL = 8                  // clocks between decisions, counted from a line change
+  parameter int DWELL = 8,                 // clocks between decisions, counted from a line change
+  parameter int FLAG_WAIT = 2              // clocks the clamp flag gets to answer a line change
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,7 +51,7 @@ module offload_ctrl #(
   logic [3:0]            count;
   logic [DWELL_BITS-1:0] dwell;
   logic [14:0]           target;
-  logic                  settled;
+  logic                  settled, answered;
 
   always_comb begin
     for (int unit = 0; unit < 15; unit++) target[unit] = (count > unit);
@@ -58,15 +59,20 @@ module offload_ctrl #(
 
   assign settled = (dwell == 0) && (target == lines);
 
+  // A clamp step waits for the flag sampled FLAG_WAIT clocks after the last line change to pass
+  // the synchroniser.
+  assign answered = (target == lines) && (dwell <= DWELL_BITS'(DWELL - FLAG_WAIT - 1));
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       count <= '0;
     end else if (!ready_s) begin
       count <= '0;
     end else if (clamp_s) begin
-      // The sink is off and the integrator is clamped, so the residual is below zero and the
-      // dwell would only prolong the offset. Step down on every clock instead.
-      if (count != 0) count <= count - 4'd1;
+      // The sink is off and the residual is below zero, so step down without the dwell. Each step
+      // still waits for the flag to answer the last one, because the flag and the synchroniser
+      // lag the lines by about four clocks and a step on every clock overshoots by two codes.
+      if (answered && count != 0) count <= count - 4'd1;
     end else if (settled) begin
       if (up_s && !dn_s && count != 4'd15) count <= count + 4'd1;
       else if (dn_s && !up_s && count != 0) count <= count - 4'd1;

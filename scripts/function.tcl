@@ -2,13 +2,16 @@ source [file join [file dirname [info script]] ppm.tcl]
 
 namespace eval function {
     variable data_start 4e-6
-    variable symbols 350                   ;# 4-PPM symbols to 179 us
+    variable symbols 390                   ;# 4-PPM symbols to 199 us
     variable amplitude 2e-6
     # ambient: time and level pairs, 100 ns edges
     variable ambient {0 0.5e-6 25e-6 0.5e-6 25.1e-6 4e-6 120e-6 4e-6 120.1e-6 1e-6}
     # steady spans, after each acquisition
-    variable spans {{10e-6 25e-6} {100e-6 120e-6} {150e-6 179e-6}}
+    # The step-down after the fall waits for the clamp flag before each step and takes up to
+    # 45 us from code 8, so the last span starts 50 us after the fall.
+    variable spans {{10e-6 25e-6} {100e-6 120e-6} {170e-6 199e-6}}
     variable sample_delay 100e-9           ;# from chip start to the output's peak
+    variable fall_start 120e-6             ;# the ambient starts to fall from 4 to 1 uA
 }
 
 proc function::stimulus {path} {
@@ -33,6 +36,7 @@ proc function::decide {directory vddd} {
     variable symbols
     variable spans
     variable sample_delay
+    variable fall_start
     set wave [measure::read_wrdata [file join $directory function.dat] 5]
     set values [dict get $wave values]
     set result [ppm::decide [dict get $wave scale] [lindex $values 0] [lrange $values 1 4] \
@@ -42,6 +46,8 @@ proc function::decide {directory vddd} {
     puts "symbols_judged = [dict get $result symbols]"
     puts [format "eye_mv = %.4g" [expr {[dict get $result eye] * 1e3}]]
     puts "errors = [dict get $result errors]"
+    puts "fall_undershoot = [ppm::undershoot [dict get $wave scale] [lrange $values 1 4] \
+            [expr {$vddd / 2.0}] $fall_start 50e-9]"
 }
 
 set mode [lindex $argv 0]

@@ -99,3 +99,38 @@ proc ppm::decide {times differential code_bits threshold start count spans delay
     return [dict create errors [expr {$wrong + $changes}] wrong $wrong code_changes $changes \
             symbols $judged eye $eye]
 }
+
+# Code at the end of the record less the lowest code from start on, so an overshoot of a falling
+# step that is later taken back reads above zero. The code pins change one bit after another, so a
+# reading counts only once it has held for hold seconds.
+proc ppm::undershoot {times code_bits threshold start {hold 0.0}} {
+    set codes {}
+    set index 0
+    foreach time $times {
+        set value 0
+        set weight 1
+        foreach bit $code_bits {
+            if {[lindex $bit $index] > $threshold} {incr value $weight}
+            set weight [expr {2 * $weight}]
+        }
+        lappend codes $value
+        incr index
+    }
+    set lowest ""
+    set count [llength $codes]
+    set first 0
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$index < $count && [lindex $codes $index] == [lindex $codes $first]} continue
+        set begin [lindex $times $first]
+        set end [lindex $times [expr {min($index, $count - 1)}]]
+        set value [lindex $codes $first]
+        if {$end > $start && $end - $begin >= $hold && ($lowest eq "" || $value < $lowest)} {
+            set lowest $value
+        }
+        set first $index
+    }
+    if {[lindex $times end] < $start || $lowest eq ""} {
+        error "the record ends before [format %g $start] s"
+    }
+    return [expr {[lindex $codes end] - $lowest}]
+}

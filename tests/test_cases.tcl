@@ -31,5 +31,16 @@ check "a code step inside the decay record fails" {[catch {exec env SIGNOFF_DIR=
 file delete [file join $folder cutoff.dat]
 check "a missing record fails" {[catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root scripts post_cutoff.tcl]}]}
 
+# RISE OF A FIRST-ORDER HIGH-PASS
+
+set folder [file join $root build tests highpass_rise]
+file delete -force $folder
+file mkdir $folder
+cd $folder
+exec ngspice -b [file join $root tests cases highpass_rise.sp] > run.log 2>@1
+set result [run_figures [list SIGNOFF_DIR=$folder] [file join $root scripts post_cutoff.tcl] {}]
+check "upward step, time constant 250 ns" {abs([dict get $result tau_us] - 0.25) < 0.0025}
+check "upward step, cut-off 0.637 MHz" {abs([dict get $result f_low_mhz] - 0.6366) < 0.0064}
+
 cd $root
 finish
