@@ -154,6 +154,13 @@ Whole receiver
   in 5 us steps and to 2 one dwell later, and never below its settled value (function bench at tt
   and slow_hot, fall_undershoot 0). Sampling the flag one clock after the change let one extra
   step through at slow_hot, where the flag fell 1.05 us after the change.
+- With the clamp step-down waiting for the flag, the acquisition after the fall from 4 to 1 uA
+  takes longer. Five mismatch samples at tt of the function bench counted one code change each
+  in two samples, inside the steady span that then started 30 us after the fall. Sample 1 had
+  settled at code 8 before the fall, so its last step came at 153.5 us, and sample 2 stepped from
+  2 to 1 at 159.5 us because its residual at code 2 lay under its own lower window edge. The run
+  now lasts 200 us and the last steady span runs from 170 to 199 us, 50 us after the fall. The
+  same five samples then count no error, and the judged symbols go from 124 to 123.
 - Most operating points converged only through ngspice's transient start. Newton iteration
   from zero diverges at every corner. Gmin stepping, which also shunts every device-internal
   node, pulls vbp down through the 200 kOhm reference filter once about eighteen gates hang on it,

@@ -12,28 +12,25 @@ proc measure::read_wrdata {path columns} {
     set text [read $channel]
     close $channel
     set scale {}
-    set values {}
-    for {set column 0} {$column < $columns} {incr column} {
-        lappend values {}
-    }
+    set values [lrepeat $columns {}]
     set count 0
     foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        incr count
         if {[llength $fields] != 2 * $columns} {
-            error "line [expr {$count + 1}] of $path has [llength $fields] fields, expected [expr {2 * $columns}]"
+            error "line $count of $path has [llength $fields] fields, expected [expr {2 * $columns}]"
         }
         foreach field $fields {
             if {![string is double -strict $field]} {
-                error "line [expr {$count + 1}] of $path holds '$field', which is no number"
+                error "line $count of $path holds '$field', which is no number"
             }
         }
         lappend scale [lindex $fields 0]
+        # lset with end+1 appends in place, so a record of some 10^5 lines reads in linear time
         for {set column 0} {$column < $columns} {incr column} {
-            lset values $column [concat [lindex $values $column] [list [lindex $fields [expr {2 * $column + 1}]]]]
+            lset values $column end+1 [lindex $fields [expr {2 * $column + 1}]]
         }
-        incr count
     }
     if {$count < 2} {
         error "$path holds $count data lines"
@@ -130,6 +127,21 @@ proc measure::decay_tau {times values step_time settle_window} {
     }
     lassign $crossings t60 t20
     return [expr {($t20 - $t60) / log(3.0)}]
+}
+
+# Fails when the offload code moves from 3 us before the test step to the end of the record,
+# because a code step inside the decay would be read as part of it.
+proc measure::code_steady {times code step_time} {
+    set settled ""
+    foreach t $times value $code {
+        if {$t < $step_time - 3e-6} continue
+        if {$settled eq ""} {set settled $value}
+        if {$value != $settled} {
+            error [format "the offload code moved from %g to %g at %.2f us, inside the decay record" \
+                    $settled $value [expr {$t * 1e6}]]
+        }
+    }
+    if {$settled eq ""} {error "the record ends before the test step"}
 }
 
 # LOOP GAIN

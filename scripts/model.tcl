@@ -198,41 +198,6 @@ proc model::crossing {xs ys level} {
     error "the curve never reaches $level"
 }
 
-# Reads a wrdata record as measure::read_wrdata does, in one pass, because a sweep record
-# holds a few hundred thousand lines.
-proc model::read_record {path columns} {
-    if {![file readable $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set scale {}
-    set values [lrepeat $columns {}]
-    set count 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        incr count
-        if {[llength $fields] != 2 * $columns} {
-            error "line $count of $path has [llength $fields] fields, expected [expr {2 * $columns}]"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "line $count of $path holds '$field', which is no number"
-            }
-        }
-        lappend scale [lindex $fields 0]
-        for {set column 0} {$column < $columns} {incr column} {
-            lset values $column end+1 [lindex $fields [expr {2 * $column + 1}]]
-        }
-    }
-    if {$count < 2} {
-        error "$path holds $count data lines"
-    }
-    return [dict create scale $scale values $values]
-}
-
 # First index whose time is at or after point, by bisection of the rising times.
 proc model::index_at {times point} {
     set low 0
@@ -270,16 +235,7 @@ proc model::mean {values} {
 # Low cut-off from the decay after a test step. The offload code must hold from 3 us before the
 # step to the end of the record, as in the cutoff bench.
 proc model::cutoff {times output code step_time} {
-    set settled ""
-    foreach t $times value $code {
-        if {$t < $step_time - 3e-6} continue
-        if {$settled eq ""} {set settled $value}
-        if {$value != $settled} {
-            error [format "the offload code moved from %g to %g at %.2f us, inside the decay record" \
-                    $settled $value [expr {$t * 1e6}]]
-        }
-    }
-    if {$settled eq ""} {error "the record ends before the test step"}
+    measure::code_steady $times $code $step_time
     set tau [measure::decay_tau $times $output $step_time 1e-6]
     return [expr {1.0 / (2.0 * acos(-1.0) * $tau)}]
 }
@@ -392,7 +348,7 @@ proc model::plain_deck {path corner parameters source stop} {
 # Reads a sweep record and returns, for each point, the code and residual (uA) just before
 # its test step and, where a step was applied, the cut-off in MHz.
 proc model::points {record levels signs start hold offset} {
-    set wave [model::read_record $record 3]
+    set wave [measure::read_wrdata $record 3]
     set rows {}
     foreach level $levels sign $signs index [model::indices $levels] {
         set begin [expr {$start + $index * $hold}]
@@ -481,7 +437,7 @@ proc model::main {} {
     model::set_common $servo_deck $v_common
     set servo [model::simulate $directory $servo_deck {v_centre c_vctl}]
 
-    set sink [model::read_record [file join $directory servo_sink.dat] 4]
+    set sink [measure::read_wrdata [file join $directory servo_sink.dat] 4]
     set gates [dict get $sink scale]
     lassign [dict get $sink values] currents sources flags into_vctl
     set fit_gates {}
@@ -505,7 +461,7 @@ proc model::main {} {
     # The clamp flag rises as vctl falls, so the sweep is read from its top.
     set v_clamp [model::crossing [lreverse $gates] [lreverse $flags] [expr {0.5 * [dict get $corner vddd]}]]
 
-    set error_wave [model::read_record [file join $directory servo_error.dat] 1]
+    set error_wave [measure::read_wrdata [file join $directory servo_error.dat] 1]
     set differences [dict get $error_wave scale]
     set currents [lindex [dict get $error_wave values] 0]
     set balance [model::crossing $differences $currents 0.0]
@@ -643,14 +599,14 @@ proc model::main {} {
     model::controller_deck $deck "nislume model at 2 uA" $corner $parameters \
         "pwl(0 0 1u 0 1.1u 2u 60u 2u 60.01u 1.9u)" 72e-6
     model::simulate $directory $deck {}
-    set wave [model::read_record [file join $directory model_2ua.dat] 3]
+    set wave [measure::read_wrdata [file join $directory model_2ua.dat] 3]
     lassign [model::window $wave 57e-6 72e-6] times columns
     lassign $columns output code
     set model_cutoff [expr {[model::cutoff $times $output $code 60.005e-6] / 1e6}]
 
     # TRANSISTORS AT 2 UA, RESULT
     model::finish $receiver {}
-    set wave [model::read_record [file join $directory receiver.dat] 3]
+    set wave [measure::read_wrdata [file join $directory receiver.dat] 3]
     lassign [dict get $wave values] output marker code
     set times [dict get $wave scale]
     set step_time [model::crossing $times $marker 0.5]

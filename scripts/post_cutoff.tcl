@@ -15,16 +15,7 @@ proc main {directory} {
     if {$step_time eq "" || $step_time == [lindex $times 0]} {
         error "the marker shows no test step"
     }
-    # A step of the offload code inside the record would be read as part of the decay.
-    set settled ""
-    foreach t $times value $code {
-        if {$t < $step_time - 3e-6} continue
-        if {$settled eq ""} {set settled $value}
-        if {$value != $settled} {
-            error [format "the offload code moved from %g to %g at %.2f us, inside the decay record" \
-                    $settled $value [expr {$t * 1e6}]]
-        }
-    }
+    measure::code_steady $times $code $step_time
     set tau [measure::decay_tau $times $output $step_time 1e-6]
     puts [format "tau_us = %.5g" [expr {$tau * 1e6}]]
     puts [format "f_low_mhz = %.5g" [expr {1.0 / (2 * acos(-1) * $tau) / 1e6}]]

@@ -116,18 +116,18 @@ set good [file join $scratch good.dat]
 set channel [open $good w]
 puts $channel " 0 1 0 2\n 1e-9 1.5 1e-9 2.5\n 2e-9 2 2e-9 3"
 close $channel
-set wave [model::read_record $good 2]
+set wave [measure::read_wrdata $good 2]
 check "record second column" {[lindex [dict get $wave values] 1 2] == 3.0}
 lassign [model::window $wave 0 2e-9] times columns
 check "window keeps its end samples" {[llength $times] == 3 && [lindex $columns 0 end] == 2.0}
 fails "a window of too few samples" {model::window $wave 0.5e-9 2e-9}
-fails "record with the wrong column count" {model::read_record $good 3}
-fails "missing record" {model::read_record [file join $scratch none.dat] 1}
+fails "record with the wrong column count" {measure::read_wrdata $good 3}
+fails "missing record" {measure::read_wrdata [file join $scratch none.dat] 1}
 set garbled [file join $scratch garbled.dat]
 set channel [open $garbled w]
 puts $channel " 0 1\n 1e-9 nan(ind)\n 2e-9 1"
 close $channel
-fails "garbled record" {model::read_record $garbled 1}
+fails "garbled record" {measure::read_wrdata $garbled 1}
 
 set log [file join $scratch run.log]
 set channel [open $log w]

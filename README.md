@@ -99,24 +99,30 @@ Photocurrent into inp makes v(outp) - v(outn) positive.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and nislume.spice, which connects them |
 | rtl/ | the offload controller |
+| model/ | the Verilog-A behavioural model and its wrapper with the controller |
+| flow/ | the controller's script, constraints and hooks for the kit's OpenROAD flow |
 | benches/ | ngspice testbenches, one a row group of the specification, and each block's own benches |
-| scripts/ | Tcl measurements and stimulus used by the benches |
+| scripts/ | Tcl measurements, stimulus and the command benches (model, logic, reset), and the datasheet's plots |
 | layout/ | the Magic Tcl script of the drawn core, its GDS fix-up and its picture |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, test inputs (cases) and planted faults |
-| doc/ | design review, design notes, crossing and mismatch runs, the core's picture |
+| doc/ | datasheet with its plots, design review, design notes, crossing and mismatch runs, the core's picture |
 
 ## Use
 
-The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module
-(`$PYTHON_EXE`), Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command.
+The machine needs ngspice, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout with its Python
+module (`$PYTHON_EXE`), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl, make,
+the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. The datasheet's plots also need
+gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-    make signoff    # builds the controller, the stimulus and the core's layout, then signs off
-                    # every configuration in signoff/, side by side
+    make signoff    # builds the controller, the stimulus, the core's layout and the model, then
+                    # signs off every configuration in signoff/, side by side
     make test       # the tests of the project's own measurement scripts
 
 `make layout` builds build/layout/tia_core.gds alone and `make layout-png` draws doc/tia_core.png
-from it. `make crossings` and `make mismatch` run the longer records outside CI (see
+from it. `make model` compiles the behavioural model, `make flow` takes the controller through the
+flow into build/flow, and `make plots RUN=FOLDER` draws the datasheet's plots from the folder of a
+finished sign-off run (build/signoff/nislume by default). `make crossings` and `make mismatch` run the longer records outside CI (see
 doc/crossings.rst).
 
 `make check` runs both, and is what CI runs. `signoff sim signoff/nislume.toml BENCH --corner
