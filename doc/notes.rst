@@ -161,6 +161,15 @@ Whole receiver
   2 to 1 at 159.5 us because its residual at code 2 lay under its own lower window edge. The run
   now lasts 200 us and the last steady span runs from 170 to 199 us, 50 us after the fall. The
   same five samples then count no error, and the judged symbols go from 124 to 123.
+- With the model bench, the flow, the three faults and the longer function record, a clean CI
+  run at commit de01863 took 33.1 minutes on 8 cores and 177 CPU minutes, over our 30 minute
+  bound. The function runs started about 12 minutes in, behind the cut-off runs, and the twelve
+  cut-off runs took about a third of the CPU. The cut-off bench now steps at 60 us for 0.5 and
+  2 uA, where the code settles by 30 us, and keeps 115 us for 5 uA. At slow_hot the three
+  figures did not change in their five digits. The function bench is also listed first in the
+  configuration, although signoff starts the runs in the order of the rows, so the function runs
+  still start about 10 minutes in. The next clean run, at commit 67344e7, took 28.5 minutes and
+  152 CPU minutes.
 - Most operating points converged only through ngspice's transient start. Newton iteration
   from zero diverges at every corner. Gmin stepping, which also shunts every device-internal
   node, pulls vbp down through the 200 kOhm reference filter once about eighteen gates hang on it,

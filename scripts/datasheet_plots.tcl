@@ -28,8 +28,8 @@ proc header {path title} {
 
 proc transimpedance {run output} {
     global corners
-    set script [header $output "Differential transimpedance, extracted core"]
-    append script "set logscale x\nset xlabel 'Frequency (MHz)'\nset ylabel 'Zt (kOhm)'\n"
+    set script [header $output "Differential transimpedance at 2 uA with code 2 held, extracted core"]
+    append script "set key top left\nset logscale x\nset xlabel 'Frequency (MHz)'\nset ylabel 'Zt (kOhm)'\n"
     append script "set xrange \[0.01:200\]\nset yrange \[0:25\]\n"
     set curves {}
     foreach corner $corners {
@@ -51,10 +51,10 @@ proc cutoff {run output} {
     set curves {}
     foreach corner $corners {
         set data [require [file join $run spec model $corner model_sweep.dat]]
-        lappend curves "'$data' using (\$1*1e6):4 with linespoints pt 7 ps 0.5 title 'Nislume $corner'"
+        lappend curves "'$data' using 1:4 with linespoints pt 7 ps 0.5 title 'Nislume $corner'"
     }
     set plain [require [file join $run spec model tt plain_sweep.dat]]
-    lappend curves "'$plain' using (\$1*1e6):4 with linespoints lw 2 dt 3 title 'plain loop, tt'"
+    lappend curves "'$plain' using 1:4 with linespoints lw 2 dt 3 title 'plain loop, tt'"
     append script "plot [join $curves {, }]\n"
     gnuplot $script
 }

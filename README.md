@@ -38,43 +38,52 @@ level.
 The input pair, the second stages and the feedback networks are drawn as one core cell
 (doc/tia_core.png, 107.8 by 69.6 um), which passes the kit's DRC and matches its schematic in
 LVS. Every figure below comes from the sign-off run `signoff run signoff/nislume.toml` of the
-clean-clone CI run that added the drawn core, with the core's extracted netlist (capacitance
-only) and every other block as its schematic. The corners are those of the specification: tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V,
-0 C), with the resistor and capacitor corners that go with each. signoff labels these rows "met
-on the schematic" because blocks other than the core are not drawn. The last column gives the
-worst with the core as its schematic, from `signoff sim` runs of the same benches made during
-the layout work (noise and cut-off with --schematic after the layout key was added, ac and
-offset before it).
+clean-clone CI run at commit 67344e7, with the core's extracted netlist (capacitance only) and
+every other block as its schematic. The corners are those of the specification: tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
+resistor and capacitor corners that go with each. signoff labels the transistor and model rows
+"met on the schematic" because blocks other than the core are not drawn. The datasheet
+(doc/datasheet.rst) gives the same figures with their curves.
 
-| Row | Limit | tt | Worst | At | Worst, schematic core |
+| Row | Limit | tt | Worst | At | Source |
 |---|---|---|---|---|---|
-| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | 19.3 |
-| upper -3 dB frequency (MHz) | at least 10 | 35.5 | 31.9 | slow_hot | 27.0 |
-| transimpedance loop phase margin (deg) | at least 45 | 78.0 | 76.9 | slow_cold | |
-| common-mode loop phase margin (deg) | at least 45 | 62.7 | 61.9 | fast_cold | |
-| rejection loop phase margin (deg) | at least 45 | 88.7 | 88.1 | fast_cold | |
-| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.95 | slow_hot | 1.96 |
-| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.327 | slow_hot | 0.327 |
-| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.576 | fast_cold | 0.577 |
-| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.2 | | tt | 6.7 |
-| avdd current (uA) | at most 320 | 277 | | tt | |
-| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot | |
-| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | |
-| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold | |
+| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | core |
+| upper -3 dB frequency (MHz) | at least 10 | 35.5 | 31.9 | slow_hot | core |
+| transimpedance loop phase margin (deg) | at least 45 | 78.0 | 76.9 | slow_cold | core |
+| common-mode loop phase margin (deg) | at least 45 | 62.7 | 61.9 | fast_cold | core |
+| rejection loop phase margin (deg) | at least 45 | 88.7 | 88.1 | fast_cold | core |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.95 | slow_hot | core |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.327 | slow_hot | core |
+| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.576 | fast_cold | core |
+| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.401 | 0.327 | slow_hot | model |
+| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.444 | 0.541 | fast_cold | model |
+| model against transistors at 2 uA (%) | at most 20 | 5.8 | 6.4 | fast_cold | model, core |
+| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.2 | | tt | core |
+| avdd current (uA) | at most 320 | 277 | | tt | core |
+| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot | core |
+| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | core |
+| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold | core |
+| code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | core |
+| controller testbench failures | 0 | 0 | | | RTL, model |
+| unknown outputs after reset | 0 | 0 | | | RTL |
+| slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.40, 0.13 | | | routed |
+| routing violations and DRC errors | 0 | 0 | | | routed |
 
-The extracted core gives 14 to 18% more bandwidth than its schematic. The extracted feedback
-capacitance is within 2 fF of the schematic's (row core_feedback_capacitance of
-signoff/tia_core.toml, 40.0 fF at tt and 43.9 fF at slow_hot against 50 fF), and the extracted
-devices are split into single fingers with their drawn junctions. The cause of the difference
-has not been isolated.
+Core is the whole receiver with the extracted core, model the behavioural model with parameters
+from this corner's block simulations, RTL the controller in Icarus or through d_cosim, and routed
+the controller after the kit's OpenROAD flow. The model's low cut-off at 2 uA is 4.2 to 6.4% below
+the transistors' at the four corners.
 
 The core's own configuration, signoff/tia_core.toml, signs off its DRC, LVS and extraction and
-that row at the four corners, and catches the planted Rf2 layout slip in LVS. The crossing and
-mismatch runs outside CI are recorded in doc/crossings.rst, with one listed miss.
+its feedback-capacitance row at the four corners, and catches the planted Rf2 layout slip in LVS.
+signoff/nislume.toml catches the three other planted slips: Cf2 in picofarads (bandwidth),
+Cint a tenth of its area (highest cut-off of the model sweep) and a dwell counter that is never
+reloaded (controller testbench). The crossing and mismatch runs outside CI are recorded in
+doc/crossings.rst.
 
-The behavioural model, the controller's own testbench, reset test and flow, and the datasheet
-are not built yet. Their rows stand in signoff/pending with the other open items.
+Both configurations end SIGNOFF PASS. signoff/pending lists the two items still open: the
+power-down, which is later work, and an operating point that converges without ngspice's
+transient start.
 
 ## Ports
 
@@ -135,6 +144,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The configurations in signoff/ run side by side. A clean-clone run of .ci/run on this machine (8
-cores) took 17.9 minutes of wall time and 101 CPU minutes (user and system), against our bounds
-of 30 minutes on 8 cores and 200 CPU minutes.
+The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 67344e7
+on this machine (8 cores) took 28.5 minutes of wall time and 152 CPU minutes (user and system),
+against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The margin on wall time is small,
+and the same machine has run the same work up to 1.7 times slower.
