@@ -241,8 +241,8 @@ routed is the controller after the kit's flow.
      - routed
 
 The 4-PPM eye at the decision points is 29.9 mV at tt and 23.9 mV at fast_cold, the smallest of the
-four corners. Both flow slacks are hold slacks. The setup slack is about 7.7 ns against the 1 us
-period.
+four corners. Both flow slacks are hold slacks. In the flow runs made while its script was
+written, the setup slack was 7.6 to 7.8 ns against the 1 us period.
 
 The offset row takes the worse of the two codes that the controller settles to at 5 uA (8 and 9),
 held, for each of 20 fixed-seed mismatch samples at tt. Mismatch runs of the function and the

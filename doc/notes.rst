@@ -243,3 +243,19 @@ Controller
 - Yosys merges lines[7] with code[3], which equal count[3] one clock late, so the routed block has
   36 flip-flops for the RTL's 37 register bits and lines[7] is driven through a buffer.
 
+Behavioural model
+-----------------
+
+- The model's first low cut-off at 2 uA was 11 to 12% below the transistors' (model bench at tt,
+  slow_hot and fast_cold). The window's 2 MOhm filter resistor loads vres, and above the filter's
+  80 kHz corner it sits in parallel with Rs, which makes the sink about 9% stronger at the loop
+  crossover. The model now carries r_filter, measured from the window's input admittance at
+  400 kHz, and the error fell to 4 to 6.4%. The rest of the difference is not isolated. The
+  transistor loop gain at 100 kHz is about 5% above the model's, and the transistor decay is a
+  little faster than one exponential at its start.
+- With the cut-off bench's record cut to 72 us, the measure of the code at the record's last time
+  point found nothing and voided the run. The code is now read 0.5 us before the end.
+- A second .noise run for the datasheet's spectrum left its curves in the plot noise2, not
+  noise3, because the single-point run before it makes no integrated-noise plot. The deck reads
+  noise2.
+
