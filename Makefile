@@ -11,7 +11,7 @@ all: rtl stimulus layout model
 
 rtl: build/rtl/offload_ctrl.vvp
 
-stimulus: build/stim/function.inc
+stimulus: build/stim/function.inc build/stim/startup.inc
 
 model: build/model/nislume.osdi
 
@@ -40,8 +40,13 @@ build/stim/function.inc: scripts/function.tcl scripts/ppm.tcl scripts/measure.tc
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/function.tcl stimulus $@
 
+build/stim/startup.inc: scripts/startup.tcl scripts/ppm.tcl scripts/measure.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/startup.tcl stimulus $@
+
 test: all
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_startup.tcl
 	$(TCLSH) tests/test_cases.tcl
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_logic.tcl
@@ -70,13 +75,16 @@ clean:
 CORES ?= 4
 CROSSING_BENCHES := bias_startup_block tia_op cmfb_loop_block servo_loop_block window_step offload_noise
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings-power-down mismatch
 
 crossings: rtl stimulus
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j $(CORES) --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml ac cutoff -j $(CORES) --out build/crossings/receiver || status=1; \
 	exit $$status
+
+crossings-power-down: rtl stimulus
+	$(SIGNOFF) sim benches/crossings.toml startup --corner ss_3v6_0c,ff_3v0_70c -j 2 --out build/crossings/power_down
 
 # The function runs are listed first so that they start first, because each takes about 20 minutes.
 mismatch: rtl stimulus

@@ -18,7 +18,11 @@ XMsc sink ncas sink1 0 sg13_hv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 Rsource sink ibias 10k
 Cpad ibias 0 1p
 
-XDUT ibias vbp vbpc vocm vlo vhi ready avdd dvdd 0 bias
+* ENABLE
+Venable enable_source 0 {vddd}
+Renable enable_source en 200
+
+XDUT ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd 0 bias
 
 * LOADS
 * Tail source and cascode at the plan's worst headroom (pair sources 1.35 V below avdd).
@@ -43,6 +47,8 @@ Cvlo vlo 0 30f
 Cvhi vhi 0 30f
 * controller input
 Xctl ctl ready dvdd 0 sg13g2_inv_1
+* power-down switch gates of the other blocks
+Cpd pd 0 10f
 * Rs replica of the same geometry, read at 1 V to turn vlo and vhi into currents
 Vrs rs 0 1
 XRs rs rsb 0 rppd w=0.5e-6 l=393.5e-6 b=0

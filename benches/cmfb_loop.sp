@@ -4,16 +4,17 @@ nislume output common-mode loop, broken at the cmfb output
 .include cells/nislume.spice
 .include benches/include/supplies.inc
 .include benches/include/frontend.inc
+.include benches/include/enable.inc
 .include benches/include/held_code.inc
 
 Iph vpd inp dc 2u
 
-Xbias ibias vbp vbpc vocm vlo vhi ready avdd dvdd 0 bias
-Xtia inp inn outp outn outp outn vcmfb vbp vbpc avdd 0 tia
+Xbias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd 0 bias
+Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd 0 tia
 Xcmfb outp outn vocm vcmfb_out vbp avdd 0 cmfb
-Xservo outp outn vctl vctl inp vres clamp vbp avdd dvdd 0 servo
-Xwindow vres vlo vhi up dn vbp avdd dvdd 0 window
-Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp avdd 0 offload
+Xservo outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
+Xwindow vres vlo vhi up dn vbp pd avdd dvdd 0 window
+Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd 0 offload
 
 * INJECTION
 Vinj vcmfb vcmfb_out dc 0 ac 1

@@ -7,6 +7,11 @@ XMBP vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.7u ps=
 XMBC vbpc vbpc vbp avdd sg13_hv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 Ibp vbpc 0 10u
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * COMMON MODE
 XMOP ocmc vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u
 XMOPC vocm vbpc ocmc avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u
@@ -17,7 +22,7 @@ Cpdp inp 0 5.5p
 Cpdn inn 0 5.5p
 
 * DEVICE UNDER TEST
-Xdut inp inn outp outn outp outn vcmfbt vbp vbpc avdd 0 tia
+Xdut inp inn outp outn outp outn vcmfbt vbp vbpc pd avdd 0 tia
 Xcm outp outn vocm vcmfb vbp avdd 0 cmfb
 Cloadp outp 0 0.25p
 Cloadn outn 0 0.25p

@@ -6,6 +6,11 @@ Vdvdd dvdd 0 {vddd}
 XMbias vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 Ibias vbp 0 10u
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * INPUT NODES
 Vinp inp 0 0.52
 Vinn inn 0 0.52
@@ -58,7 +63,7 @@ Vc15 c15 0 0
 Rc15 c15 a15 1k
 Xbuf15 t15 a15 dvdd 0 sg13g2_buf_1
 
-XDUT inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp avdd 0 offload
+XDUT inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd 0 offload
 
 .control
 set num_threads=1

@@ -5,11 +5,12 @@ nislume differential output offset at the held codes of 5 uA of ambient
 .include cells/nislume.spice
 .include benches/include/supplies.inc
 .include benches/include/frontend.inc
+.include benches/include/enable.inc
 .include benches/include/held_code.inc
 
 Iambient vpd inp dc 5u
 
-Xanalog inp inn outp outn ibias up dn clamp ready
+Xanalog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd 0 nislume_analog
 
 .control

@@ -8,6 +8,11 @@ Vdvdd dvdd 0 {vddd}
 XMBP vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 Ibp vbp 0 10u
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * COMMON MODE
 Iocm avdd ocm 35u
 XMO ocm ocm 0 0 sg13_hv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=24u ps=24u
@@ -28,7 +33,7 @@ Iph 0 inp pwl(0 1u 5u 1u 5.01u 0 25u 0 25.01u 1u)
 Ioffload inp 0 0.5u
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vsink inp vres clamp vbp avdd dvdd 0 servo
+Xdut outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
 Vloop vsink vctl 0
 XLOAD clampb clamp dvdd 0 sg13g2_inv_1
 Ehalf half 0 dvdd 0 0.5

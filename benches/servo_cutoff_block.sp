@@ -11,6 +11,11 @@ Vdvdd dvdd 0 {vddd}
 XMBP vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 Ibp vbp 0 10u
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * COMMON MODE
 * The common mode is a diode replica of the second-stage device, as in the bias block.
 Iocm avdd ocm 35u
@@ -32,7 +37,7 @@ Cloadn outn 0 0.25p
 Iph 0 inp pwl(0 {ires+istep/2} 2u {ires+istep/2} 2.01u {ires-istep/2})
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vsink inp vres clamp vbp avdd_servo dvdd 0 servo
+Xdut outp outn vctl vsink inp vres clamp vbp pd avdd_servo dvdd 0 servo
 Vloop vsink vctl 0
 Cclamp clamp 0 5f
 

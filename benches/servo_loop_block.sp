@@ -9,6 +9,11 @@ Vdvdd dvdd 0 {vddd}
 XMBP vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8u
 Ibp vbp 0 10u
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * COMMON MODE
 Iocm avdd ocm 35u
 XMO ocm ocm 0 0 sg13_hv_nmos w=20u l=0.5u ng=2 ad=4p as=4p pd=24u ps=24u
@@ -27,7 +32,7 @@ Cloadn outn 0 0.25p
 Iph 0 inp {ires}
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vsink inp vres clamp vbp avdd dvdd 0 servo
+Xdut outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
 Cclamp clamp 0 5f
 
 * INJECTION

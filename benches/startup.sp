@@ -1,9 +1,16 @@
-nislume start-up from an avdd ramp
-* avdd and vpd ramp from 0 in 5 us with 0.2 uA of ambient. The code must stay 0 until the
-* ambient steps to 2 uA at 60 us, and must then leave 0.
+nislume start-up from an avdd ramp, then a power-down and a wake-up
+* avdd and vpd ramp from 0 in 5 us with 0.2 uA of ambient, and the code must stay 0 until the
+* ambient and the 4-PPM data start at 30 us. The controller acquires them, en is low from 80 to
+* 110 us, and the data are judged from 20 us after the wake. Ambient, data and en come from
+* scripts/startup.tcl, which also takes the figures.
 .include cells/nislume.spice
 .include benches/include/frontend.inc
 .include benches/include/logic.inc
+.include build/stim/startup.inc
+
+* KLU, because the default solver's pivot order from the all-zero start made the slow_cold run
+* take 710 s against 309 s. The supplies start at zero, so no transient start is needed.
+.option klu
 
 Vavdd avdd_source 0 pwl(0 0 1u 0 6u {vdd})
 Ravdd avdd_source avdd 0.5
@@ -15,18 +22,17 @@ Vpd vpd_source 0 pwl(0 0 1u 0 6u {vdd})
 Rpd vpd_source vpd 100
 Cpd vpd 0 100p
 
-Iambient vpd inp pwl(0 0.2u 60u 0.2u 60.1u 2u)
-
-Xrx inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
+Xrx inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
 
 .control
 set num_threads=1
-save v(avdd) vavdd#branch v(outp) v(outn) v(xrx.ready) v(code0) v(code1) v(code2) v(code3)
-tran 5n 95u
+save v(avdd) vavdd#branch vdvdd#branch v(outp) v(outn) v(xrx.ready) v(code0) v(code1) v(code2) v(code3)
+tran 5n 150u
 linearize
 let current = -vavdd#branch
+let digital = -vdvdd#branch
 let common = (v(outp) + v(outn)) / 2
 let differential = v(outp) - v(outn)
-wrdata startup.dat v(avdd) current common differential v(xrx.ready) v(code0) v(code1) v(code2) v(code3)
+wrdata startup.dat v(avdd) current digital common differential v(xrx.ready) v(code0) v(code1) v(code2) v(code3)
 .endc
 .end

@@ -2,9 +2,10 @@ nislume supply current without photocurrent
 .include cells/nislume.spice
 .include benches/include/supplies.inc
 .include benches/include/frontend.inc
+.include benches/include/enable.inc
 .include benches/include/logic.inc
 
-Xrx inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
+Xrx inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
 
 .control
 set num_threads=1

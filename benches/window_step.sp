@@ -8,6 +8,11 @@ XMBP vbp vbp avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=4p as=4p pd=20.8u ps=20.8
 Ibp vbp 0 10u
 Ehalf half 0 dvdd 0 0.5
 
+* POWER-DOWN
+* released, as the bias block drives it while the receiver runs
+Vrelease release 0 0
+Rrelease release pd 1k
+
 * THRESHOLDS
 Vlo vlo_src 0 60m
 Vhi vhi_src 0 220m
@@ -21,7 +26,7 @@ Ires 0 vres pwl(0 0 200u 1.5u 400u 0 420u 0 420.01u 1.5u 460u 1.5u 460.01u 0)
 XRS vres 0 0 rppd w=0.5u l=392u b=0
 
 * DEVICE UNDER TEST
-Xdut vres vlo vhi up dn vbp avdd_window dvdd 0 window
+Xdut vres vlo vhi up dn vbp pd avdd_window dvdd 0 window
 XLOADU upb up dvdd 0 sg13g2_inv_1
 XLOADD dnb dn dvdd 0 sg13g2_inv_1
 

@@ -1,12 +1,12 @@
-.subckt bias ibias vbp vbpc vocm vlo vhi ready avdd dvdd vss
+.subckt bias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd vss
 * Feed current of the vocm replica, one um of feed width per uA. The replica has one 4u finger,
 * narrower than the 10u fingers of M5, so it runs above M5's density to reach the same vgs at tt.
 * Retune this value alone when M5 changes.
 .param replica_current=8.4u
 
 * REFERENCE
-XMref ibias ibias avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 10 uA, 1 uA/um at l=2u
-XRvbp ibias vbp vss rppd w=0.5e-6 l=393.5e-6 b=0      ; 200k, with Cvbp a 0.8 MHz pole on the reference noise
+XMref ref ref avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 10 uA, 1 uA/um at l=2u
+XRvbp ref vbp vss rppd w=0.5e-6 l=393.5e-6 b=0      ; 200k, with Cvbp a 0.8 MHz pole on the reference noise
 XCvbp avdd vbp cap_cmim w=26e-6 l=26e-6               ; 1 pF to avdd so vsg holds through supply steps
 CwVbp vbp vss 40f
 
@@ -61,12 +61,15 @@ XMdu det vbp avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps
 * crosses the inverter only once.
 XMrst t det vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; overrides XMfb
 XMchg t vbp avdd avdd sg13_hv_pmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; about 0.1 uA
-XCt t vss cap_cmim w=20e-6 l=20e-6                   ; 0.6 pF, 7 to 10 us from supply good to ready
+XCt t vss cap_cmim w=17.3e-6 l=17.3e-6               ; 0.45 pF, ready 7 to 10 us after en rises
 XMfb t u avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; weak latch
 XMi1p u t avdd avdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long, limits crowbar current
 XMi1n u t vss vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; as XMi1p
 XMi2p rav u avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small logic
 XMi2n rav u vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small logic
+
+* READY RESTART
+XMtd t sleep vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; empties Ct in a few ns, overrides XMfb
 
 * READY OUTPUT
 * The first inverter is hv because its gate sees avdd. With avdd low it holds ready low.
@@ -74,4 +77,33 @@ XMl1p nr rav dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u
 XMl1n nr rav vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum length
 Xready ready nr dvdd vss sg13g2_inv_1    ; kit inverter, drives the controller input buffer
 CwReady ready vss 20f
+
+* LEVEL CONVERTER
+* en low or absent lets the weak pMOS pull ratio high. Its current flows only while the
+* receiver runs.
+XMep ratio vss avdd avdd sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; always on, 0.5 to 1.1 uA, so en wins at a low overdrive
+XMen ratio en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; many times XMep at en = 1.08 V
+XMe1p awake ratio avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small logic
+XMe1n awake ratio vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small logic
+XMe2p sleep awake avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small logic
+XMe2n sleep awake vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small logic
+
+* POWER-DOWN GATE
+* pd = NOR(awake, rav) powers the other blocks down only once t has fallen and releases them
+* as soon as awake rises. The weak pMOS stack keeps pd low until rav is close to vss.
+XMg1p gs awake avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; weak, needs rav well below the threshold of XMg2n
+XMg2p pd rav gs avdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; as XMg1p
+XMg1n pd awake vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; releases at once
+XMg2n pd rav vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMg1n
+CwPd pd vss 50f
+
+* POWER-DOWN SWITCHES
+* The bias block follows the raw power-down. Gating it by pd too would close a loop through vbp,
+* XMchg and t that stalls the operating-point search. The pull-ups are weak, so a runt of awake
+* barely moves vbp. XMsw is an nMOS on awake so that the reference conducts as early in the
+* avdd ramp as XMref alone, which the supply detector relies on.
+XMsw ref awake ibias vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; about 0.1 V at 10 uA
+XMuv vbp awake avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; a few uA, lifts vbp in about 1 us
+XMuc vbpc awake avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as XMuv
+XMdn nref sleep vss vss sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; holds the idle diode node
 .ends

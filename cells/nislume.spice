@@ -1,19 +1,19 @@
 .include tia.spice
 
 * ANALOG CORE
-.subckt nislume_analog inp inn outp outn ibias up dn clamp ready
+.subckt nislume_analog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd vss
-Xbias ibias vbp vbpc vocm vlo vhi ready avdd dvdd vss bias
-Xtia inp inn outp outn outp outn vcmfb vbp vbpc avdd vss tia
+Xbias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd vss bias
+Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd vss tia
 Xcmfb outp outn vocm vcmfb vbp avdd vss cmfb
-Xservo outp outn vctl vctl inp vres clamp vbp avdd dvdd vss servo
-Xwindow vres vlo vhi up dn vbp avdd dvdd vss window
-Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp avdd vss offload
+Xservo outp outn vctl vctl inp vres clamp vbp pd avdd dvdd vss servo
+Xwindow vres vlo vhi up dn vbp pd avdd dvdd vss window
+Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd vss offload
 .ends nislume_analog
 
 * WHOLE RECEIVER
-.subckt nislume inp inn outp outn ibias clk rst_n code3 code2 code1 code0 avdd dvdd vss
-Xanalog inp inn outp outn ibias up dn clamp ready
+.subckt nislume inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd vss
+Xanalog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd vss nislume_analog
 
 * controller inputs

@@ -1,4 +1,4 @@
-.subckt offload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp avdd vss
+.subckt offload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd vss
 
 * REFERENCE
 * Four unit copies make the 2 uA diode, each with its own switch so that one mismatch draw is
@@ -22,6 +22,11 @@ XMrs4 r4 avdd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XRf g0 g vss rhigh w=0.5e-6 l=77e-6 b=0              ; 250k, carries no DC
 XCf g vss cap_cmim w=52e-6 l=52e-6                    ; 4 pF
 CwLine g vss 30f
+
+* POWER-DOWN
+* The line is emptied while the thermometer lines keep the code. The units carry the code's
+* current again once the feed has recharged the line, about 12 us after pd falls.
+XMZ g0 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; empties 4 pF through Rf in a few us
 
 * UNIT SINKS
 * 0.5 uA each, w=1u l=10u, about 0.3 V of saturation voltage and gm/I near 5.6 for the noise

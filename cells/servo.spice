@@ -1,4 +1,4 @@
-.subckt servo outp outn vctl vsink inp vres clamp vbp avdd dvdd vss
+.subckt servo outp outn vctl vsink inp vres clamp vbp pd avdd dvdd vss
 
 * ERROR AMPLIFIER
 XMT tail vbp avdd avdd sg13_hv_pmos w=3u l=2u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u    ; 3 uA from vbp
@@ -43,6 +43,11 @@ XMI1P caughtb caught dvdd dvdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=
 XMI1N caughtb caught vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; skewed inverter, its hv gate takes the avdd-level flag
 XMI2P clamp caughtb dvdd dvdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u    ; small logic on dvdd
 XMI2N clamp caughtb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u    ; small logic on dvdd
+
+* POWER-DOWN
+* vctl is emptied to turn the sink off, and caught is held low for the dvdd inverters.
+XMZC vctl pd vss vss sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u    ; narrowest, adds under 0.5 fF to vctl and leaks femtoamperes
+XMZF caught pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u    ; smallest, caught carries only 25 nA
 
 * WIRE LOADS
 Cwctl vctl vss 5f

@@ -1,6 +1,6 @@
-.subckt tia inp inn outp outn fbp fbn vcmfb vbp vbpc avdd vss
+.subckt tia inp inn outp outn fbp fbn vcmfb vbp vbpc pd avdd vss
 Xcore inp inn outp outn fbp fbn d1p d1n tail vss tia_core
-Xloads outp outn d1p d1n tail vcmfb vbp vbpc avdd vss tia_loads
+Xloads outp outn d1p d1n tail vcmfb vbp vbpc pd avdd vss tia_loads
 
 * WIRE LOADS
 * Routes from the drawn core to the pins and to the loads leaf, which no layout holds yet

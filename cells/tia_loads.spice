@@ -1,4 +1,4 @@
-.subckt tia_loads outp outn d1p d1n tail vcmfb vbp vbpc avdd vss
+.subckt tia_loads outp outn d1p d1n tail vcmfb vbp vbpc pd avdd vss
 
 * TAIL
 XMT tailc vbp avdd avdd sg13_hv_pmos w=150u l=2u ng=15 ad=30p as=30p pd=166u ps=166u     ; 150 uA at 1 uA/um
@@ -21,5 +21,10 @@ XM6P c6p vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u p
 XM6N c6n vbp avdd avdd sg13_hv_pmos w=35u l=2u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; as XM6P
 XM6PC outp vbpc c6p avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; cascode, same density as XM6P
 XM6NC outn vbpc c6n avdd sg13_hv_pmos w=35u l=0.5u ng=4 ad=6.65p as=9.28p pd=36.5u ps=54.6u    ; as XM6PC
+
+* POWER-DOWN
+* The second stages lose their gate drive and the outputs rest at vss through Rf1.
+XMZP d1p pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; smallest, only holds an idle node
+XMZN d1n pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; as XMZP
 
 .ends tia_loads

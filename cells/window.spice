@@ -1,4 +1,4 @@
-.subckt window vres vlo vhi up dn vbp avdd dvdd vss
+.subckt window vres vlo vhi up dn vbp pd avdd dvdd vss
 
 * RESIDUAL FILTER
 XRF vres filt vss rhigh w=0.5u l=617u b=0    ; 2 Meg, with 1 pF near 2 us
@@ -33,6 +33,11 @@ XMD1P dnb dntwo dvdd dvdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u 
 XMD1N dnb dntwo vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; as XMU1N
 XMD2P dn dnb dvdd dvdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u    ; as XMU2P
 XMD2N dn dnb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u    ; as XMU2N
+
+* POWER-DOWN
+* The comparator outputs float once vbp is off and are held low for the dvdd inverters.
+XMUZ uptwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; smallest, only holds an idle node
+XMDZ dntwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; as XMUZ
 
 * WIRE LOADS
 Cwres vres vss 10f

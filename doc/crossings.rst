@@ -281,6 +281,51 @@ function_mismatch and function_fall_undershoot_mismatch, met). The eye was 30.07
 With the span still at 150 us the same controller had counted one code change in samples 1 and 2
 (design notes).
 
+Power-down
+----------
+
+The start-up bench with its power-down and wake-up was run at the two crossings that stress the
+power-down most, with every block as its schematic (the core too), by ``make crossings-power-down``
+(``signoff sim benches/crossings.toml startup --corner ss_3v6_0c,ff_3v0_70c -j 2``) at commit
+7656917. ss_3v6_0c gives the en converter its weakest drive (ss, 0 C, en at dvdd = 1.08 V
+against the pull-up at avdd = 3.6 V), and ff_3v0_70c is fast and hot at low supply, with
+dvdd = 1.08 V. Every row is met at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_3v6_0c
+     - ff_3v0_70c
+   * - avdd current in power-down (uA)
+     - 0.075
+     - 0.0013
+   * - dvdd current in power-down (uA)
+     - 0.0015
+     - 0.086
+   * - ready after en rises (us)
+     - 9.73
+     - 7.45
+   * - wake-up, output within 3 mV (us)
+     - 4
+     - 2
+   * - code moves from en falling, 4-PPM errors after the wake
+     - 0, 0
+     - 0, 0
+   * - eye after the wake (mV)
+     - 35.1
+     - 26.4
+
+The en pulse-width deck (pd_pulse in benches/blocks.toml: every analog block with code 2 held,
+woken at 1 us, then an en-low pulse at 18 us) was run at tt
+and slow_cold with ``signoff sim benches/blocks.toml pd_pulse --corner tt`` while the power-down
+was designed, not at the other corners. At tt, en-low pulses of 2 to 10 ns left ready high and
+moved vctl by at most 1.1 mV. From 15 ns ready fell and t was discharged, and vctl moved 9 mV at
+15 ns, 42 mV at 20 ns and 706 to 779 mV from 30 ns. At slow_cold, 2 to 10 ns moved vctl by
+2.7 mV, at 15 ns ready fell with t still above 10% and vctl moved 6.7 mV, and from 20 ns t was
+discharged. No width moved vctl by more than 20 mV while ready stayed high
+(disturbed_without_ready = 0 at both corners).
+
 Misses
 ------
 

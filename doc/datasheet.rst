@@ -9,7 +9,7 @@ through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 u
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
 Every figure here comes from one sign-off run, `signoff run signoff/nislume.toml`, made by .ci/run
-on a clean clone of commit 67344e7 on 8 cores (the run we call the release run below). In that run
+on a clean clone of commit 7656917 on 8 cores (the run we call the release run below). In that run
 the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2) is its netlist
 extracted from the layout, capacitance only, and every other block is its schematic with junction
 areas and estimated wire loads. Rows marked model come from the Verilog-A model with parameters
@@ -53,11 +53,16 @@ Ports
    * - ibias
      - input
      - avdd
-     - 10 uA reference, sunk by the bench through a diode-connected pMOS
+     - 10 uA reference into a diode-connected pMOS, sunk by the host's current source; draws
+       nothing while en is low
+   * - en
+     - input
+     - dvdd
+     - high runs the receiver, low powers it down; reads low when dvdd is absent
    * - clk
      - input
      - dvdd
-     - 1 MHz controller clock
+     - 1 MHz controller clock, may stop while en is low
    * - rst_n
      - input
      - dvdd
@@ -121,13 +126,13 @@ routed is the controller after the kit's flow.
      - core
    * - upper -3 dB frequency (MHz)
      - at least 10
-     - 35.5
-     - 31.9
+     - 35.2
+     - 31.7
      - slow_hot
      - core
    * - transimpedance loop phase margin (deg)
      - at least 45
-     - 78.0
+     - 78.3
      - 76.9
      - slow_cold
      - core
@@ -146,31 +151,31 @@ routed is the controller after the kit's flow.
    * - input noise at 5 MHz, 5 uA offloaded (pA/rtHz, .noise estimate)
      - at most 4 (stretch 3)
      -
-     - 1.95
+     - 1.96
      - slow_hot
      - core
    * - low cut-off at 0.5, 2 and 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.404
+     - 0.403
      - 0.327
      - slow_hot, 0.5 uA
      - core
    * - low cut-off at 0.5, 2 and 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
-     - 0.471
+     - 0.470
      - 0.576
      - fast_cold, 2 uA
      - core
    * - low cut-off over the sweep 0.5 to 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.401
-     - 0.327
+     - 0.402
+     - 0.290
      - slow_hot
      - model
    * - low cut-off over the sweep 0.5 to 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
      - 0.444
-     - 0.541
+     - 0.539
      - fast_cold
      - model
    * - model against transistors, low cut-off at 2 uA (%)
@@ -182,19 +187,19 @@ routed is the controller after the kit's flow.
    * - output offset at 5 uA, 20 mismatch samples (mV)
      - at most 20
      -
-     - 5.24
+     - 5.86
      - tt
      - core
    * - avdd current, photocurrent excluded (uA)
      - at most 320
-     - 276.8
+     - 275.2
      -
      - tt
      - core
    * - start-up from avdd at 90% (us)
      - at most 50
-     - 8.2
-     - 9.4
+     - 5.9
+     - 6.9
      - slow_hot
      - core
    * - 4-PPM errors at 4 Mb/s over a rising and a falling ambient
@@ -223,13 +228,13 @@ routed is the controller after the kit's flow.
      - RTL
    * - setup and hold slack at the slow library corner, 5% derate (ns)
      - at least 0
-     - 0.40
+     - 0.44
      -
      -
      - routed
    * - setup and hold slack at the fast library corner, 5% derate (ns)
      - at least 0
-     - 0.13
+     - 0.15
      -
      -
      - routed
@@ -248,6 +253,107 @@ The offset row takes the worse of the two codes that the controller settles to a
 held, for each of 20 fixed-seed mismatch samples at tt. Mismatch runs of the function and the
 cut-off outside CI, and the crossings of the operating ranges, are recorded in the crossing and
 mismatch notes (doc/crossings.rst).
+
+Power-down
+----------
+
+en low powers the receiver down. The bias block opens its reference path, so the ibias pin draws
+no current, lifts vbp and vbpc to avdd and discharges the ready delay, so ready falls within
+about 20 ns. Once ready has fallen the other blocks go down: d1p and d1n, vctl and the offload
+gate line are pulled to vss, and the dvdd inverters' gates are held at a rail. The ambient
+photocurrent then flows through Rf2 and Rf1 to vss, and both outputs sit near vss. The
+controller holds its code while ready is low, and the clock may stop. When en rises, the
+references recover in 2.5 to 4 us and the offload gate line in 9.6 to 12.6 us (short schematic
+decks at tt and slow_cold run while designing, not kept), ready rises 7.8 to 9.3 us after en, and the controller takes
+no decision for a full dwell after that (18 to 22 us after en), by which time the offload gate
+line has settled. An en pulse that is too short to discharge the ready delay leaves every block
+running (pd_pulse block bench, 2 to 10 ns at tt and slow_cold).
+
+The start-up bench continues after its acquisition: 1.75 uA of ambient with 4-PPM data at
+4 Mb/s settles at code 3, en is low from 80 to 110 us, and the decisions are judged from 130 us.
+The currents are the mean over the last 10 us of the power-down, from the transient, with the
+clock running. The controller's flip-flops are an XSPICE model and draw nothing in simulation,
+so the dvdd figure holds the kit buffers and our level converters only. The wake-up time is
+read on the output's mean over each four symbols, because data run throughout, so it comes in
+steps of 2 us. The last four rows come from the en-low start-up deck, which ramps avdd with en
+held low and raises en at 25 us.
+
+.. list-table:: Power-down and wake-up (release run, core)
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - avdd current, en low after running (uA)
+     - at most 1
+     - 0.013
+     - 0.074
+     - 0.0027
+     - 0.022
+   * - dvdd current, en low after running (uA)
+     - at most 1
+     - 0.0042
+     - 0.0015
+     - 0.0022
+     - 0.015
+   * - wake-up, differential output within 3 mV (us)
+     - at most 20
+     - 4
+     - 4
+     - 2
+     - 4
+   * - ready after en rises (us)
+     -
+     - 8.5
+     - 8.5
+     - 9.3
+     - 7.8
+   * - code moves from en falling
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 4-PPM errors from 20 us after en rises
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 4-PPM eye after the wake (mV)
+     -
+     - 30.5
+     - 35.0
+     - 36.8
+     - 24.5
+   * - avdd current, avdd ramped with en low (uA)
+     - at most 1
+     - 0.00045
+     - 0.00013
+     - 0.00060
+     - 0.00098
+   * - dvdd current, avdd ramped with en low (uA)
+     - at most 1
+     - 0.028
+     - 0.0079
+     - 0.011
+     - 0.078
+   * - ready while en is low
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ready after en rises, from the en-low ramp (us)
+     - at most 50
+     - 8.5
+     - 8.5
+     - 9.2
+     - 7.8
 
 Curves
 ------
@@ -278,7 +384,12 @@ run.
 
    Acquisition of a 5 uA ambient step at 1 us at tt (cutoff bench, core). The controller steps
    once every 10 us until the residual is inside its window at code 8, and the 0.1 uA test step
-   at 115 us gives the cut-off.
+   at 115 us, marked on the plot, gives the cut-off.
+
+.. figure:: plots/wake.png
+
+   Power-down and wake-up at tt with 1.75 uA of ambient and 4-PPM data (start-up bench, core).
+   en is low from 80 to 110 us. The code stays at 3 throughout, and ready rises 8.5 us after en.
 
 Behavioural model
 -----------------
@@ -300,9 +411,9 @@ The model bench takes every parameter from block simulations at the corner. At t
    * - rt
      - 20.8 kOhm
      - c_int
-     - 163 fF
+     - 164 fF
    * - f_pole, q_pole
-     - 40.1 MHz, 0.69
+     - 39.9 MHz, 0.69
      - r_s
      - 199 kOhm
    * - gm_err
@@ -310,9 +421,9 @@ The model bench takes every parameter from block simulations at the corner. At t
      - n_sink
      - 1.25
    * - i_unit
-     - 0.502 uA
+     - 0.498 uA
      - v_low, v_high
-     - 60.4, 221.3 mV
+     - 59.9, 219.4 mV
 
 .. list-table:: Low cut-off at 2 uA, model against transistors (release run)
    :header-rows: 1
@@ -322,31 +433,34 @@ The model bench takes every parameter from block simulations at the corner. At t
      - Model (MHz)
      - Error
    * - tt
-     - 0.471
-     - 0.444
+     - 0.470
+     - 0.443
      - 5.8%
    * - slow_cold
-     - 0.418
-     - 0.400
-     - 4.2%
+     - 0.367
+     - 0.350
+     - 4.5%
    * - slow_hot
-     - 0.384
+     - 0.383
      - 0.361
      - 5.9%
    * - fast_cold
      - 0.576
-     - 0.540
+     - 0.539
      - 6.4%
 
 Controller
 ----------
 
 rtl/offload_ctrl.sv synchronises ready, up, dn and clamp with two flip-flops and its reset with
-a two-stage synchroniser. After each change of the thermometer lines it waits 8 clocks before the
-next decision, so the synchroniser depth lies inside the wait. The count saturates at 0 and 15
-and is held at 0 while ready is low. While the servo's clamp flag holds, it steps down every 5
-clocks, which lets the flag answer each step before the next. The routed block has 36 flip-flops
-on a 131 by 131 um die of the kit's standard cells.
+a two-stage synchroniser. Ready also clears its first stage directly, so a power-down is seen
+even when the clock stops with it. After each change of the thermometer lines the controller waits
+8 clocks before the next decision, so the synchroniser depth lies inside the wait. The count
+saturates at 0 and 15, is cleared by rst_n alone and is held while ready is low, so it survives a
+power-down. After ready rises no step is taken, clamp steps included, for a full dwell. While
+the servo's clamp flag holds, it steps down every 5 clocks, which lets the flag answer each step
+before the next. The routed block has 36 flip-flops on a 131 by 131 um die of the kit's standard
+cells.
 
 Limits of use
 -------------
@@ -359,4 +473,6 @@ Limits of use
 - Only the core is drawn. Every other block is a schematic with estimated wire loads.
 - The operating points are reached through ngspice's transient start, not by Newton iteration
   alone (design notes).
-- A power-down is not designed yet.
+- The kept code assumes the same mean photocurrent, data included, before and after a
+  power-down. If the light changed, the ordinary loop moves from the kept code after the first
+  dwell.

@@ -81,6 +81,24 @@ Bias and offload
 - With 500 kOhm and 2 pF on the offload gate line each turn-on kicked the line by 2.8 mV and left
   39 fC of delayed charge on inp. 250 kOhm with 4 pF keeps the same pole and halves both.
 
+- A pMOS series switch in the reference path needed its own vsg on top of XMref early in the
+  avdd ramp, so the supply detector never rose and the bias block's start-up bench lost its
+  detect time. The switch is an nMOS driven by the avdd-level awake signal, which conducts as
+  early in the ramp as XMref alone.
+- With the bias block's own switches on the gated power-down as well, the model bench's tia
+  deck failed its operating point at tt ("timestep too small" at nsink) and, after a reorder, at
+  slow_cold. The gate closed a loop through pd, vbp, XMchg and t. The bias block now follows the
+  raw power-down, with weak pull-ups on vbp and vbpc so that a runt barely moves them, and only
+  the other blocks take the gated pd.
+- With Ct at 0.6 pF ready rose 10.8 to 11.8 us after en, because t restarts from zero and waits
+  for vbp. Ct is now 0.45 pF, which gives 7.8 to 9.3 us (startup_disabled at the four corners)
+  and shortens the start-up figures too.
+- A 0.5u/2u vctl switch in the servo moved the cut-off by -0.24% (servo_cutoff_block at tt). It
+  is now 0.3u/1u, -0.15%.
+- An operating point taken with the receiver powered down fails at fast_cold, because many nodes
+  are left to leakage. It converges with gmin = 1e-10. Every deck starts with en high or from an
+  avdd ramp.
+
 Layout of the core
 ------------------
 
@@ -221,6 +239,44 @@ Whole receiver
   runs a 40 us transient start at 20 ns steps, and prints the settling of the 4 us record
   (2e-5 mV or less).
 
+- The function stimulus wrote the shared zero point twice wherever a pulse in the last chip of
+  one symbol met a pulse in the first chip of the next (25 times, the first at 6.5 us), and
+  every function run printed as many PWL warnings. Back-to-back pulses now share the point, and
+  the stimulus is read back and rejected if its times do not strictly increase.
+- The function run at slow_cold cost 802 CPU s against 430 to 513 s at the other corners, with
+  the same number of time points and Newton iterations. Matrix factorisation took 303 s against
+  44 s at tt, with 11,684 fill-in entries against 2,122. The first Newton iteration of the
+  operating point meets a singular matrix at an Rf node of the extracted core, and the sparse
+  solver keeps the pivot order it chose there for the whole record. The function and cut-off
+  benches now skip gmin and source stepping and run a 40 us transient start at 20 ns steps, as
+  the ac and offset benches do, which gives 2,064 fill-ins and 453 CPU s at slow_cold. KLU was
+  tried first. It was about 10% faster still, but the cut-off operating point at tt stopped with
+  "timestep too small" after a singular matrix inside an rppd.
+- The extracted core gave 14 to 18% more bandwidth than its schematic. The drain junctions are
+  not the cause: the drawn pair drain is 11.0 um2 for each 50 um device, as in the schematic,
+  because each inner drain strip serves two fingers. The cause is wiring on the first-stage
+  outputs. The extraction puts about 60 fF on each of d1p and d1n (25 fF of it to tail), where
+  cells/tia.spice estimates 10 fF. With that extra capacitance the slightly over-damped loop
+  (81.4 degrees of phase margin on the schematic, 78.3 extracted) gains about 0.5 dB at 30 MHz,
+  and its slow roll-off moves the -3 dB point by 18%. The schematic with the extracted d1
+  couplings gives 34.1 MHz at tt against 35.2 extracted and 29.8 as drawn in the schematic (ac
+  bench). The schematic's estimate stays as it is, so schematic bandwidth is the pessimistic one.
+- A power-down bench of its own would have added four whole-circuit runs after every locked row.
+  The power-down and the wake continue the start-up bench's record instead. The ambient step
+  moved from 60 to 30 us, since start-up settles by about 13 us, and data start with it, so the
+  record runs to 150 us. With the default solver that record took 710 s at slow_cold, against
+  309 s on KLU, so the start-up bench uses KLU. Its supplies ramp from zero, so the cut-off
+  bench's KLU failure at the operating point does not arise there.
+
+- The first clean run with the power-down failed startup_disabled_avdd_current, because
+  signoff took 0.00098 uA at fast_cold for a figure printed without its unit's prefix. The
+  figure is right (about 1 nA of leakage with the receiver powered down), so the start-up and
+  en-low benches list their current figures as printed in uA.
+- The lowest cut-off of the model sweep fell from 0.327 to 0.290 MHz at slow_hot with the
+  power-down in place. The lowest points (3.25 to 4.25 uA) settle at residuals of 0.30 to
+  0.32 uA, the window's lower edge. The stretch row (0.2 MHz) is still met, and the cause was
+  not isolated.
+
 Controller
 ----------
 
@@ -242,6 +298,19 @@ Controller
   work folder of its own.
 - Yosys merges lines[7] with code[3], which equal count[3] one clock late, so the routed block has
   36 flip-flops for the RTL's 37 register bits and lines[7] is driven through a buffer.
+
+- Holding the count while ready is low was not enough on its own. If the clock stopped before
+  any edge saw ready low, and ready was back before the clock ran again, the two-flop
+  synchroniser never saw the power-down and the wake skipped its dwell (halted case of the logic
+  bench). Ready now clears the synchroniser's first stage without the clock. A first cut cleared
+  the second stage, whose output feeds the count, the dwell and the wake flag, so a fall of ready
+  at a clock edge could leave the count half updated. Only the first stage is cleared now, and
+  every flop that uses ready_s sees it change on a clock edge.
+- Without the wake hold, the clamp flag and dn that the servo and the residual filter assert for
+  the first microseconds of a wake took a clamp step three clocks after ready_s rose (clamped and
+  stepdown cases). A clamp step after a wake now waits for the full dwell.
+- A logic bench pause that started exactly at a rising clock edge kept that edge through
+  floating-point rounding. Pause limits now lie between edges.
 
 Behavioural model
 -----------------

@@ -28,8 +28,8 @@ set asynchronous_inputs [get_ports {rst_n ready up dn clamp}]
 set_input_delay -clock clk -max 2.0 $asynchronous_inputs
 set_input_delay -clock clk -min 0.0 $asynchronous_inputs
 
-# These inputs change at any time and each enters a two-stage synchroniser (rst_n through its
-# asynchronous clear), so no hold or removal check applies to them. The setup and recovery checks
+# These inputs change at any time and each enters a two-stage synchroniser (rst_n and ready through
+# asynchronous clears), so no hold or removal check applies to them. The setup and recovery checks
 # are kept as a 10 ns bound from the pin to the first stage, so that the four control lines
 # reach their synchronisers within 1% of a period of each other.
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous_inputs

@@ -2,6 +2,8 @@
 * The deck that includes this defines three models: nislume_card (the analog model's parameters),
 * model_controller (d_cosim on the controller's vvp build) and the bridges model_to_logic and
 * model_from_logic, because the build path and the corner's levels belong to the deck.
+* The deck drives ready, because the model has no en of its own. The analog part keeps running
+* while ready is low.
 .subckt nislume_behaviour inp outp outn clk rst_n ready code3 code2 code1 code0 up dn clamp
 + l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 Nanalog inp outp outn up dn clamp l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 nislume_card

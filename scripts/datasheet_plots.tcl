@@ -84,6 +84,7 @@ proc steady_code {source target} {
     set code ""
     foreach row $rows {
         lassign $row time output marker_time marker code_time value
+        if {$marker < 0.5 && ![info exists ::step_time]} {set ::step_time $time}
         if {$value ne $code} {
             if {$pending eq "" || [lindex $pending 1] != $value} {set pending [list $time $value]}
             if {$time - [lindex $pending 0] >= 50e-9 || $code eq ""} {
@@ -104,11 +105,49 @@ proc acquisition {run output} {
     set source [require [file join $run spec cutoff tt_iph_5u cutoff.dat]]
     set data [file rootname $output].dat
     steady_code $source $data
+    if {![info exists ::step_time]} {error "no test step in $source"}
+    set step [expr {$::step_time * 1e6}]
     set script [header $output "Acquisition of a 5 uA ambient step at 1 us, tt, transistors"]
     append script "set xlabel 'Time (us)'\nset ylabel 'Differential output (mV)'\nset y2label 'Offload code'\n"
+    append script "set arrow from $step, graph 0 to $step, graph 1 nohead dt 2\n"
+    append script "set label '0.1 uA cut-off test step' at $step, graph 0.4 right offset -0.5,0\n"
     append script "set ytics nomirror\nset y2tics 0,1,15\nset y2range \[0:12\]\nset key top right\n"
     append script "plot '$data' using (\$1*1e6):(\$2*1e3) with lines title 'outp - outn', "
     append script "'$data' using (\$1*1e6):3 axes x1y2 with steps lw 2 title 'code'\n"
+    gnuplot $script
+    file delete $data
+}
+
+# WAKE-UP
+
+proc wake {run output} {
+    set source [require [file join $run spec startup tt startup.dat]]
+    set data [file rootname $output].dat
+    set channel [open $source r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set kept {}
+    foreach row $rows {
+        set fields [regexp -all -inline {\S+} $row]
+        set time [lindex $fields 0]
+        if {$time < 70e-6} continue
+        set code 0
+        foreach column {13 15 17 19} weight {1 2 4 8} {
+            if {[lindex $fields $column] > 0.6} {incr code $weight}
+        }
+        lappend kept "$time [lindex $fields 9] [expr {[lindex $fields 11] > 0.6}] $code"
+    }
+    set channel [open $data w]
+    puts $channel [join $kept \n]
+    close $channel
+    set script [header $output "Power-down and wake-up with 1.75 uA ambient and 4-PPM data, tt, transistors"]
+    append script "set xlabel 'Time (us)'\nset ylabel 'Differential output (mV)'\nset y2label 'Code, ready'\n"
+    append script "set ytics nomirror\nset y2tics 0,1,6\nset y2range \[0:6\]\nset key top right\n"
+    append script "set arrow from 80, graph 0 to 80, graph 1 nohead dt 2\nset label 'en falls' at 80, graph 0.05 offset 0.5,0\n"
+    append script "set arrow from 110, graph 0 to 110, graph 1 nohead dt 2\nset label 'en rises' at 110, graph 0.05 offset 0.5,0\n"
+    append script "plot '$data' using (\$1*1e6):(\$2*1e3) with lines title 'outp - outn', "
+    append script "'$data' using (\$1*1e6):4 axes x1y2 with steps lw 2 title 'code', "
+    append script "'$data' using (\$1*1e6):3 axes x1y2 with steps lw 2 dt 2 title 'ready'\n"
     gnuplot $script
     file delete $data
 }
@@ -124,6 +163,7 @@ if {[catch {
     cutoff $run [file join $folder cutoff.png]
     noise $run [file join $folder noise.png]
     acquisition $run [file join $folder acquisition.png]
+    wake $run [file join $folder wake.png]
 } message]} {
     puts stderr "datasheet_plots: $message"
     exit 1

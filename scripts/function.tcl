@@ -29,6 +29,11 @@ proc function::stimulus {path} {
     }
     puts $channel "+ )"
     close $channel
+
+    # read back what ngspice will read
+    foreach source {Iambient Idata} {
+        ppm::check_pwl [ppm::read_pwl $path $source]
+    }
 }
 
 proc function::decide {directory vddd} {

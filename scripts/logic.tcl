@@ -269,11 +269,10 @@ proc logic::general {case record} {
         for {set unit 1} {$unit <= 15} {incr unit} {lappend expected [expr {$code >= $unit}]}
         if {[logic::lines $record $index] ne $expected} {incr thermometer}
 
-        # a fall to 0 is allowed while reset or ready is low
+        # a fall to 0 is allowed while reset is low
         set time [lindex $times $index]
         if {$previous ne "" && abs($code - $previous) > 1} {
-            set cleared [expr {$code == 0 && ([logic::seen $record rst_n 0 [expr {$time - 4e-6}] $time]
-                    || [logic::seen $record ready 0 [expr {$time - 4e-6}] $time])}]
+            set cleared [expr {$code == 0 && [logic::seen $record rst_n 0 [expr {$time - 4e-6}] $time]}]
             if {!$cleared} {
                 incr jumps
                 if {$jumps <= 3} {logic::say "  $case: code $previous to $code at [logic::us $time] us"}
@@ -294,8 +293,7 @@ proc logic::general {case record} {
             set previous_time [lindex $times $previous]
             set clocks [expr {[lindex $edges $index] - [lindex $edges $previous]}]
             set excused [expr {[logic::seen $record clamp 1 [expr {$previous_time - 3e-6}] $time]
-                    || [logic::seen $record rst_n 0 [expr {$previous_time - 4e-6}] $time]
-                    || [logic::seen $record ready 0 [expr {$previous_time - 4e-6}] $time]}]
+                    || [logic::seen $record rst_n 0 [expr {$previous_time - 4e-6}] $time]}]
             if {!$excused && $clocks < $dwell} {
                 incr short
                 if {$short <= 3} {
@@ -319,6 +317,42 @@ proc logic::settled {case record span} {
     logic::check $case "the residual inside the window at the end" \
             {![logic::high $record up $last] && ![logic::high $record dn $last]} \
             "up [logic::high $record up $last], dn [logic::high $record dn $last]"
+}
+
+# Rising clock edges from time to the first line change after it, or "" without one.
+proc logic::first_step {record time} {
+    variable period
+    set changes [logic::changes $record [expr {$time + 0.5 * $period}]]
+    if {![llength $changes]} {return ""}
+    set edges [dict get $record edges]
+    return [expr {[lindex $edges [lindex $changes 0]] - [lindex $edges [logic::index $record $time]]}]
+}
+
+# The code is kept from the fall of ready and for a full dwell after its rise: two synchroniser
+# clocks, the dwell, one clock to decide and one to register the lines, as after start-up. The
+# fall must come between steps. Returns the kept code.
+proc logic::kept {case record fall rise} {
+    variable dwell
+    set code [logic::code $record [logic::index $record $fall]]
+    set moves [llength [logic::changes $record $fall $rise]]
+    logic::check $case "code $code kept while ready is low" {$moves == 0} "$moves changes"
+    set clocks [logic::first_step $record $rise]
+    logic::check $case "no step within a full dwell after ready rises" \
+            {$clocks eq "" || $clocks >= $dwell + 4} "a step $clocks clocks after ready"
+    return $code
+}
+
+proc logic::final_code {record} {
+    return [logic::code $record [lindex [dict get $record samples] end]]
+}
+
+# Lowest code from start to the end of the record.
+proc logic::lowest {record start} {
+    set lowest 15
+    foreach index [logic::samples $record $start] {
+        set lowest [expr {min($lowest, [logic::code $record $index])}]
+    }
+    return $lowest
 }
 
 # CASES
@@ -460,17 +494,69 @@ proc logic::ready_sources {} {
             ready_lows {{40.3e-6 60.3e-6}}]]
 }
 
+# Ready falls during an acquisition, half-way between two steps, and the acquisition goes on
+# from the kept code.
 proc logic::ready_checks {case record} {
-    set before [logic::code $record [logic::index $record 40e-6]]
-    logic::check $case "acquiring before ready falls" {$before > 0} "code $before"
-    set held 0
-    foreach index [logic::samples $record 45e-6 64e-6] {
-        if {[logic::code $record $index] != 0} {incr held}
-    }
-    logic::check $case "code 0 within four clocks and held while ready is low" {$held == 0} \
-            "$held samples off 0"
-    set after [logic::code $record [lindex [dict get $record samples] end]]
-    logic::check $case "acquires again after ready" {$after > 0} "code $after"
+    set code [logic::kept $case $record 40.3e-6 60.3e-6]
+    logic::check $case "acquiring before ready falls" {$code > 0} "code $code"
+    logic::check $case "up asserted as ready rises" {[logic::high $record up [logic::index $record 60.3e-6]]}
+    set after [logic::final_code $record]
+    logic::check $case "acquires on from the kept code" {$after > $code} "code $code to $after"
+    logic::settled $case $record 20e-6
+}
+
+# Ready is low for 20 us at code 6, and the ambient rises from 4 to 5 uA meanwhile, so up is
+# asserted when ready rises.
+proc logic::asleep_sources {} {
+    return [list 220e-6 [logic::sources 220e-6 {0 0 3e-6 0 3.1e-6 4e-6 145e-6 4e-6 145.1e-6 5e-6} \
+            ready_lows {{140.3e-6 160.3e-6}}]]
+}
+
+proc logic::asleep_checks {case record} {
+    set code [logic::kept $case $record 140.3e-6 160.3e-6]
+    logic::check $case "settled at code 6 before ready falls" \
+            {$code == 6 && [llength [logic::changes $record 110e-6 140.3e-6]] == 0} "code $code"
+    logic::check $case "up asserted as ready rises" {[logic::high $record up [logic::index $record 160.3e-6]]}
+    set after [logic::final_code $record]
+    logic::check $case "steps up from the kept code" {$after > $code} "code $code to $after"
+    logic::settled $case $record 20e-6
+}
+
+# The ambient falls from 4 to 1.5 uA while ready is low, so the clamp flag and dn are asserted
+# when ready rises, as at every wake of the receiver.
+proc logic::clamped_sources {} {
+    return [list 240e-6 [logic::sources 240e-6 {0 0 3e-6 0 3.1e-6 4e-6 142e-6 4e-6 142.1e-6 1.5e-6} \
+            ready_lows {{140.3e-6 160.3e-6}}]]
+}
+
+proc logic::clamped_checks {case record} {
+    set rise [logic::index $record 160.3e-6]
+    logic::check $case "clamp and dn asserted as ready rises" \
+            {[logic::high $record clamp $rise] && [logic::high $record dn $rise]}
+    set code [logic::kept $case $record 140.3e-6 160.3e-6]
+    set final [logic::final_code $record]
+    logic::check $case "steps down from the kept code" {$final < $code} "code $code to $final"
+    set lowest [logic::lowest $record 160.3e-6]
+    logic::check $case "never below the settled code" {$lowest >= $final} "lowest $lowest, settled $final"
+    logic::settled $case $record 20e-6
+}
+
+# The ambient falls from 4 to 1 uA, and ready falls between the second and third clamp steps.
+proc logic::stepdown_sources {} {
+    return [list 240e-6 [logic::sources 240e-6 {0 0 3e-6 0 3.1e-6 4e-6 130e-6 4e-6 130.1e-6 1e-6} \
+            ready_lows {{140.3e-6 160.3e-6}}]]
+}
+
+proc logic::stepdown_checks {case record} {
+    set fall 140.3e-6
+    set steps [llength [logic::changes $record 130e-6 $fall]]
+    logic::check $case "stepping down as ready falls" \
+            {$steps >= 1 && [logic::high $record clamp [logic::index $record $fall]]} "$steps steps"
+    set code [logic::kept $case $record $fall 160.3e-6]
+    set final [logic::final_code $record]
+    logic::check $case "steps down on from the kept code" {$final < $code} "code $code to $final"
+    set lowest [logic::lowest $record 130e-6]
+    logic::check $case "never below the settled code" {$lowest >= $final} "lowest $lowest, settled $final"
     logic::settled $case $record 20e-6
 }
 
@@ -514,6 +600,54 @@ proc logic::stopped_checks {case record} {
     logic::settled $case $record 15e-6
 }
 
+# Ready falls and the clock stops before its next rising edge, so the synchroniser never clocks
+# the fall. The ambient rises from 3 to 4 uA, ready rises at 100.3 us, and the clock starts again
+# with a rising edge at 110.5 us.
+proc logic::halted_sources {} {
+    return [list 170e-6 [logic::sources 170e-6 {0 0 3e-6 0 3.1e-6 3e-6 90e-6 3e-6 90.1e-6 4e-6} \
+            pause {80.2e-6 110.2e-6} ready_lows {{80.3e-6 100.3e-6}}]]
+}
+
+proc logic::halted_checks {case record} {
+    set edges [dict get $record edges]
+    set stopped [expr {[lindex $edges [logic::index $record 110.4e-6]] - [lindex $edges [logic::index $record 80.1e-6]]}]
+    logic::check $case "no clock edge while stopped" {$stopped == 0} "$stopped edges"
+    set code [logic::kept $case $record 80.3e-6 100.3e-6]
+    logic::check $case "settled before ready falls" \
+            {$code > 0 && [llength [logic::changes $record 60e-6 80.3e-6]] == 0} "code $code"
+    set after [logic::final_code $record]
+    logic::check $case "steps up from the kept code" {$after > $code} "code $code to $after"
+    logic::settled $case $record 15e-6
+}
+
+# During an acquisition ready drops for 0.3 us between two clock edges, and later for three
+# clocks. Each pulse either leaves the steps in their rhythm of a dwell and two clocks, or is
+# followed by a full dwell as after a wake.
+proc logic::pulse_sources {} {
+    return [list 120e-6 [logic::sources 120e-6 {0 0 3e-6 0 3.1e-6 4e-6} \
+            ready_lows {{40.6e-6 40.9e-6} {56.3e-6 59.3e-6}}]]
+}
+
+proc logic::pulse_checks {case record} {
+    variable dwell
+    set edges [dict get $record edges]
+    foreach pulse {{40.6e-6 40.9e-6} {56.3e-6 59.3e-6}} {
+        lassign $pulse fall rise
+        set width "[format %g [expr {($rise - $fall) * 1e6}]] us pulse"
+        set before [logic::changes $record 0 $fall]
+        set moves [llength [logic::changes $record $fall [expr {$rise + 1e-6}]]]
+        logic::check $case "code kept through the $width" {$moves == 0} "$moves changes"
+        set clocks [logic::first_step $record $rise]
+        if {![logic::check $case "a step after the $width" {$clocks ne "" && [llength $before]}]} continue
+        set next [lindex [logic::changes $record [expr {$rise + 0.5e-6}]] 0]
+        set rhythm [expr {[lindex $edges $next] - [lindex $edges [lindex $before end]]}]
+        logic::check $case "no step within a dwell after the $width" \
+                {$rhythm == $dwell + 2 || $clocks >= $dwell + 4} \
+                "$rhythm clocks after the last step, $clocks after ready"
+    }
+    logic::settled $case $record 15e-6
+}
+
 # RUN
 
 # Returns 0 when a case could not be simulated.
@@ -530,7 +664,7 @@ proc logic::run {root directory} {
         }
     }
 
-    foreach case {rising falling edge dark full ready reset stopped} {
+    foreach case {rising falling edge dark full ready reset stopped asleep clamped stepdown halted pulse} {
         lassign [logic::${case}_sources] stop sources
         if {[catch {logic::simulate $root $directory $case $stop $sources} record]} {
             logic::check $case "simulation" 0 $record

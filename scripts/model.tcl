@@ -304,9 +304,12 @@ proc model::controller_deck {path title corner parameters source stop} {
     puts $channel ".model model_to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p)"
     puts $channel ".model model_from_logic dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p input_load=1f)"
     puts $channel ".model model_controller d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build rtl offload_ctrl.vvp]\"\]"
-    puts $channel "Vclock clk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)"
-    puts $channel "Vreset rst_n 0 pwl(0 0 1u 0 1.005u {vddd})"
-    puts $channel "Vready ready 0 pwl(0 0 5u 0 5.01u {vddd})"
+    puts $channel "Vclock clock_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)"
+    puts $channel "Rclock clock_source clk 200"
+    puts $channel "Vreset reset_source 0 pwl(0 0 1u 0 1.005u {vddd})"
+    puts $channel "Rreset reset_source rst_n 200"
+    puts $channel "Vready ready_source 0 pwl(0 0 5u 0 5.01u {vddd})"
+    puts $channel "Rready ready_source ready 200"
     puts $channel "Iambient 0 inp $source"
     puts $channel "Xmodel inp outp outn clk rst_n ready code3 code2 code1 code0 up dn clamp"
     puts $channel "+ l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 nislume_behaviour"
@@ -597,12 +600,12 @@ proc model::main {} {
     # The transistor run's stimulus and timing, from reset.
     set deck [file join $directory model_2ua.sp]
     model::controller_deck $deck "nislume model at 2 uA" $corner $parameters \
-        "pwl(0 0 1u 0 1.1u 2u 60u 2u 60.01u 1.9u)" 72e-6
+        "pwl(0 0 1u 0 1.1u 2u 56u 2u 56.01u 1.9u)" 68e-6
     model::simulate $directory $deck {}
     set wave [measure::read_wrdata [file join $directory model_2ua.dat] 3]
-    lassign [model::window $wave 57e-6 72e-6] times columns
+    lassign [model::window $wave 53e-6 68e-6] times columns
     lassign $columns output code
-    set model_cutoff [expr {[model::cutoff $times $output $code 60.005e-6] / 1e6}]
+    set model_cutoff [expr {[model::cutoff $times $output $code 56.005e-6] / 1e6}]
 
     # TRANSISTORS AT 2 UA, RESULT
     model::finish $receiver {}

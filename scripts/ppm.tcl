@@ -32,11 +32,71 @@ proc ppm::stimulus {start count amplitude} {
         set begin [expr {$start + (4 * $index + $symbol) * $chip}]
         foreach {time level} [list $begin 0 [expr {$begin + $edge}] $amplitude \
                 [expr {$begin + $chip - $edge}] $amplitude [expr {$begin + $chip}] 0] {
-            lappend points [format %.6e $time] $level
+            set time [format %.6e $time]
+            # A pulse in the first slot after one in the last slot starts where that one ended,
+            # so the two share the zero point. ngspice warns on a repeated time point.
+            if {$time == [lindex $points end-1]} {
+                if {$level != [lindex $points end]} {
+                    error "two levels at $time s in the 4-PPM stimulus"
+                }
+                continue
+            }
+            lappend points $time $level
         }
         incr index
     }
+    ppm::check_pwl $points
     return $points
+}
+
+# Fails unless points are time and level pairs of plain numbers with strictly rising times.
+proc ppm::check_pwl {points} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "a PWL of [llength $points] values is no list of time and level pairs"
+    }
+    set previous ""
+    foreach {time level} $points {
+        foreach value [list $time $level] {
+            if {![string is double -strict $value]} {
+                error "PWL value '$value' is no number"
+            }
+        }
+        if {$previous ne "" && $time <= $previous} {
+            error "PWL time $time s does not follow $previous s"
+        }
+        set previous $time
+    }
+}
+
+# Values of the PWL of the named source in a SPICE file, continuation lines included.
+proc ppm::read_pwl {path source} {
+    if {![file readable $path]} {
+        error "stimulus file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text ""
+    set found 0
+    foreach line $lines {
+        if {!$found} {
+            if {[string equal -nocase [lindex [regexp -inline {^\S+} $line] 0] $source]} {
+                set found 1
+                set text $line
+            }
+        } elseif {[string index $line 0] eq "+"} {
+            append text " " [string range $line 1 end]
+        } else {
+            break
+        }
+    }
+    if {!$found} {
+        error "$path has no source $source"
+    }
+    if {![regexp -nocase {pwl\s*\(([^()]*)\)\s*$} $text -> body]} {
+        error "the source $source in $path has no closed PWL"
+    }
+    return [regexp -all -inline {\S+} $body]
 }
 
 # Decisions over the steady spans. Each chip is sampled delay after it starts, and the largest of
@@ -80,24 +140,31 @@ proc ppm::decide {times differential code_bits threshold start count spans delay
     set changes 0
     foreach span $spans {
         lassign $span span_start span_end
-        set previous ""
-        set index 0
-        foreach time $times {
-            if {$time >= $span_start && $time <= $span_end} {
-                set value 0
-                set weight 1
-                foreach bit $code_bits {
-                    if {[lindex $bit $index] > $threshold} {incr value $weight}
-                    set weight [expr {2 * $weight}]
-                }
-                if {$previous ne "" && $value != $previous} {incr changes}
-                set previous $value
-            }
-            incr index
-        }
+        incr changes [ppm::code_changes $times $code_bits $threshold $span_start $span_end]
     }
     return [dict create errors [expr {$wrong + $changes}] wrong $wrong code_changes $changes \
             symbols $judged eye $eye]
+}
+
+# Changes of the offload code, read from its pins at every point from start to end.
+proc ppm::code_changes {times code_bits threshold start end} {
+    set changes 0
+    set previous ""
+    set index 0
+    foreach time $times {
+        if {$time >= $start && $time <= $end} {
+            set value 0
+            set weight 1
+            foreach bit $code_bits {
+                if {[lindex $bit $index] > $threshold} {incr value $weight}
+                set weight [expr {2 * $weight}]
+            }
+            if {$previous ne "" && $value != $previous} {incr changes}
+            set previous $value
+        }
+        incr index
+    }
+    return $changes
 }
 
 # Code at the end of the record less the lowest code from start on, so an overshoot of a falling

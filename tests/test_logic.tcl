@@ -72,7 +72,9 @@ check "a jump of two steps fails" {[failures_of {logic::general test $jump}] == 
 set cleared [synthetic {10.51e-6 1 20.51e-6 2 30.51e-6 3 40.35e-6 0} {rst_n {{40.3e-6 45e-6}}}]
 check "a fall to 0 in reset passes" {[failures_of {logic::general test $cleared}] == 0}
 set dropped [synthetic {10.51e-6 1 20.51e-6 2 30.51e-6 3 40.51e-6 0}]
-check "a fall to 0 without reset or ready fails" {[failures_of {logic::general test $dropped}] == 1}
+check "a fall to 0 without reset fails" {[failures_of {logic::general test $dropped}] == 1}
+set asleep [synthetic {10.51e-6 1 20.51e-6 2 30.51e-6 3 40.51e-6 0} {ready {{40.3e-6 50e-6}}}]
+check "a fall to 0 while ready is low fails" {[failures_of {logic::general test $asleep}] == 1}
 
 set broken [synthetic {10.51e-6 1 20.51e-6 2}]
 set column [dict get $broken levels l5]
@@ -93,6 +95,24 @@ set late [synthetic {10.51e-6 1 50.51e-6 2}]
 check "a late step fails" {[failures_of {logic::settled test $late 20e-6}] == 1}
 set high [synthetic {10.51e-6 1 20.51e-6 2} {up {{55e-6 61e-6}}}]
 check "up asserted at the end fails" {[failures_of {logic::settled test $high 20e-6}] == 1}
+
+# WAKE
+
+# ready low from 12.3 to 15.3 us, then the first step after the rising edges from 15.5 us on
+set woken [synthetic {10.51e-6 1 26.51e-6 2} {ready {{12.3e-6 15.3e-6}}}]
+check "twelve clocks from ready to the first step" {[logic::first_step $woken 15.3e-6] == 12}
+check "a step twelve clocks after ready passes" {[failures_of {logic::kept test $woken 12.3e-6 15.3e-6}] == 0}
+check "the kept code is returned" {[logic::kept test $woken 12.3e-6 15.3e-6] == 1}
+set early [synthetic {10.51e-6 1 25.51e-6 2} {ready {{12.3e-6 15.3e-6}}}]
+check "a step eleven clocks after ready fails" {[failures_of {logic::kept test $early 12.3e-6 15.3e-6}] == 1}
+set lost [synthetic {10.51e-6 1 13.51e-6 0 30.51e-6 1} {ready {{12.3e-6 15.3e-6}}}]
+check "a change while ready is low fails" {[failures_of {logic::kept test $lost 12.3e-6 15.3e-6}] == 1}
+set resting [synthetic {10.51e-6 1} {ready {{12.3e-6 15.3e-6}}}]
+check "no step after ready" {[logic::first_step $resting 15.3e-6] eq ""}
+check "no step after ready passes" {[failures_of {logic::kept test $resting 12.3e-6 15.3e-6}] == 0}
+check "lowest code from a time on" {[logic::lowest $clamped 12e-6] == 0 && [logic::lowest $clamped 0] == 0
+        && [logic::lowest $clean 25e-6] == 2}
+check "final code" {[logic::final_code $clean] == 3}
 
 # BENCH CLOCK
 

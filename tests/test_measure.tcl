@@ -183,6 +183,70 @@ fails "no symbol inside the spans" {
 }
 check "the PRBS uses every symbol" {[llength [lsort -unique [ppm::symbols 40]]] == 4}
 
+# 4-PPM STIMULUS
+
+set sent [ppm::symbols 390]
+set adjacent 0
+foreach symbol [lrange $sent 0 end-1] next [lrange $sent 1 end] {
+    if {$symbol == 3 && $next == 0} {incr adjacent}
+}
+check "the sequence holds pulses back to back" {$adjacent > 10}
+
+set points [ppm::stimulus 4e-6 390 2e-6]
+set times {}
+set levels {}
+foreach {time level} $points {
+    lappend times $time
+    lappend levels $level
+}
+set rising 1
+foreach previous [lrange $times 0 end-1] time [lrange $times 1 end] {
+    if {$time <= $previous} {set rising 0}
+}
+check "stimulus times strictly increase" {$rising}
+
+# the merged pulses keep the waveform: full height mid-chip in the sent slot, zero elsewhere
+# and at the boundary between back-to-back pulses
+set chip $::ppm::chip
+set misplaced 0
+set index 0
+foreach symbol $sent {
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set middle [expr {4e-6 + (4 * $index + $slot + 0.5) * $chip}]
+        set expected [expr {$slot == $symbol ? 2e-6 : 0.0}]
+        set boundary [expr {4e-6 + (4 * $index + $slot) * $chip}]
+        # ngspice holds the last level past the end of the list
+        if {$middle > [lindex $times end]} {
+            if {$expected != 0.0} {incr misplaced}
+            continue
+        }
+        if {abs([measure::value_at $times $levels $middle] - $expected) > 1e-12} {incr misplaced}
+        if {abs([measure::value_at $times $levels $boundary]) > 1e-12} {incr misplaced}
+    }
+    incr index
+}
+check "every pulse in its slot, zero between pulses" {$misplaced == 0}
+
+set stimulus [file join $scratch function.inc]
+exec tclsh [file join $here .. scripts function.tcl] stimulus $stimulus
+foreach source {Iambient Idata} {
+    set values [ppm::read_pwl $stimulus $source]
+    set rising 1
+    set previous ""
+    foreach {time level} $values {
+        if {![string is double -strict $time] || ($previous ne "" && $time <= $previous)} {set rising 0}
+        set previous $time
+    }
+    check "$source times in the written stimulus strictly increase" {$rising && [llength $values] >= 10}
+}
+check "the written stimulus holds the generated points" {[ppm::read_pwl $stimulus Idata] eq $points}
+fails "a repeated time point" {ppm::check_pwl [ppm::read_pwl [file join $here cases pwl_repeated.inc] Idata]}
+fails "a garbled time point" {ppm::check_pwl [ppm::read_pwl [file join $here cases pwl_garbled.inc] Idata]}
+fails "a source that is not in the file" {ppm::read_pwl [file join $here cases pwl_repeated.inc] Iambient}
+fails "a PWL value that is no number" {ppm::check_pwl {0 0 1e-6 2u}}
+fails "time points out of order" {ppm::check_pwl {0 0 2e-6 1 1e-6 0}}
+fails "an odd count of PWL values" {ppm::check_pwl {0 0 1e-6 1 2e-6}}
+
 # SETTLING AND START-UP
 
 set times {}
@@ -199,55 +263,6 @@ foreach t $times {lappend slow [expr {1.0 - exp(-$t / 40e-6)}]}
 fails "a waveform still moving in the final window" {measure::settle_time $times $slow 0 100e-6 5e-6 0.001}
 check "first rise" {[near [measure::first_rise $times $values 0.5 0] [expr {2e-6 * log(2)}] 0.02]}
 check "no rise" {[measure::first_rise $times $values 2.0 0] eq ""}
-
-# A start-up record: avdd up at 5 us, ready at ready_at, the common mode and the differential
-# output settling with their own time constants, the code stepping up after 60 us.
-proc startup_file {path ready_at common_tau differential_tau} {
-    set channel [open $path w]
-    for {set index 0} {$index <= 1900} {incr index} {
-        set t [expr {$index * 50e-9}]
-        set avdd [expr {min(3.3, max(0.0, ($t - 1e-6) / 5e-6 * 3.3))}]
-        set after [expr {max(0.0, $t - 6e-6)}]
-        set common [expr {0.7 - 0.7 * exp(-$after / $common_tau)}]
-        set differential [expr {0.05 * exp(-$after / $differential_tau)}]
-        set ready [expr {$t > $ready_at ? 1.2 : 0.0}]
-        set code0 [expr {$t > 75e-6 ? 1.2 : 0.0}]
-        set line ""
-        foreach value [list $avdd 270e-6 $common $differential $ready $code0 0 0 0] {
-            append line [format " %.6e %.6e" $t $value]
-        }
-        puts $channel $line
-    }
-    close $channel
-}
-
-proc run_startup {path} {
-    set environment [list SIGNOFF_DIR=[file dirname $path] SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2]
-    return [run_figures $environment [file join $::here .. scripts post_startup.tcl] {}]
-}
-
-set folder [file join $scratch startup]
-file mkdir $folder
-set record [file join $folder startup.dat]
-# avdd reaches 90% at 5.5 us; a 4 us differential tail to 5 mV of 50 mV takes 9.2 us after 6 us
-startup_file $record 8e-6 1e-6 4e-6
-set figures [run_startup $record]
-check "start-up set by the differential output" {[near [dict get $figures settle_us] 9.71 0.03]}
-check "ready time" {[near [dict get $figures ready_us] 2.5 0.03]}
-check "code 0 before the ambient step" {[dict get $figures code_before_step] == 0}
-check "code leaves 0 after the step" {[dict get $figures code_after_step] == 1}
-startup_file $record 8e-6 4e-6 1e-6
-set figures [run_startup $record]
-check "start-up set by the common mode" {[near [dict get $figures settle_us] [expr {0.5 + 4 * log(70)}] 0.03]}
-startup_file $record 30e-6 1e-6 1e-6
-set figures [run_startup $record]
-check "start-up waits for ready" {[near [dict get $figures settle_us] 24.5 0.03]}
-startup_file $record 99e-6 1e-6 1e-6
-fails "ready never rising fails" {run_startup $record}
-set channel [open $record w]
-puts $channel " 0 1 0 2"
-close $channel
-fails "a short start-up record fails" {run_startup $record}
 
 # LOOP POST SCRIPT
 

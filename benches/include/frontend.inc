@@ -3,9 +3,9 @@ Cdiode inp vpd 5p
 Cdummy inn vpd 5p
 
 * REFERENCE
-* 10 uA sunk from ibias by a bench source of 50 MOhm output resistance
-Iref ibias 0 10u
-Rref ibias 0 50Meg
+* The host's bias generator: 10 uA from the bench into a cascoded nMOS mirror of the kit. The
+* mirror cannot pull ibias below vss, so the pin rests near vss while the reference path is open.
+.include benches/include/reference.inc
 
 * NEXT STAGE
 Cloadp outp 0 0.25p

@@ -16,8 +16,8 @@ Vhigh high 0 {vddd}
 
 * DEVICES UNDER TEST
 Xon onp onn lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines
-+ vbp avdd 0 offload
-Xoff offp offn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbp avdd 0 offload
++ vbp pd avdd 0 offload
+Xoff offp offn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbp pd avdd 0 offload
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Vinp inp 0 {v_common}
 Vctl vctl 0 dc {v_control} ac 1
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vctl inp vres clamp vbp avdd dvdd 0 servo
+Xdut outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
 Xload_clamp clamp_load clamp dvdd 0 sg13g2_buf_1
 
 .control

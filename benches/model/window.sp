@@ -8,7 +8,7 @@ model parameters of the window comparators and residual filter
 Vres vres 0 dc 0.14 ac 1 pwl(0 0 200u 0.3 400u 0)
 
 * DEVICE UNDER TEST
-Xdut vres vlo vhi up dn vbp avdd dvdd 0 window
+Xdut vres vlo vhi up dn vbp pd avdd dvdd 0 window
 Xload_up up_load up dvdd 0 sg13g2_buf_1
 Xload_dn dn_load dn dvdd 0 sg13g2_buf_1
 Vhalf half 0 {0.5 * vddd}

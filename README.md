@@ -30,7 +30,7 @@ level.
     |                  v
     +---- offload_ctrl (SystemVerilog) <-- clk, rst_n;  code[3:0] -->
                        ^ ready, clamp
- bias <-- ibias (10 uA): references for every block
+ bias <-- ibias (10 uA), en: references for every block, power-down pd
 ```
 
 ## Results
@@ -38,7 +38,7 @@ level.
 The input pair, the second stages and the feedback networks are drawn as one core cell
 (doc/tia_core.png, 107.8 by 69.6 um), which passes the kit's DRC and matches its schematic in
 LVS. Every figure below comes from the sign-off run `signoff run signoff/nislume.toml` of the
-clean-clone CI run at commit 67344e7, with the core's extracted netlist (capacitance only) and
+clean-clone CI run at commit 7656917, with the core's extracted netlist (capacitance only) and
 every other block as its schematic. The corners are those of the specification: tt (3.3 V, 27 C),
 slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
 resistor and capacitor corners that go with each. signoff labels the transistor and model rows
@@ -48,42 +48,46 @@ resistor and capacitor corners that go with each. signoff labels the transistor 
 | Row | Limit | tt | Worst | At | Source |
 |---|---|---|---|---|---|
 | transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | core |
-| upper -3 dB frequency (MHz) | at least 10 | 35.5 | 31.9 | slow_hot | core |
-| transimpedance loop phase margin (deg) | at least 45 | 78.0 | 76.9 | slow_cold | core |
+| upper -3 dB frequency (MHz) | at least 10 | 35.2 | 31.7 | slow_hot | core |
+| transimpedance loop phase margin (deg) | at least 45 | 78.3 | 76.9 | slow_cold | core |
 | common-mode loop phase margin (deg) | at least 45 | 62.7 | 61.9 | fast_cold | core |
 | rejection loop phase margin (deg) | at least 45 | 88.7 | 88.1 | fast_cold | core |
-| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.95 | slow_hot | core |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot | core |
 | low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.327 | slow_hot | core |
 | low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.576 | fast_cold | core |
-| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.401 | 0.327 | slow_hot | model |
-| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.444 | 0.541 | fast_cold | model |
+| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.402 | 0.290 | slow_hot | model |
+| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.444 | 0.539 | fast_cold | model |
 | model against transistors at 2 uA (%) | at most 20 | 5.8 | 6.4 | fast_cold | model, core |
-| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.2 | | tt | core |
-| avdd current (uA) | at most 320 | 277 | | tt | core |
-| start-up after avdd at 90% (us) | at most 50 | 8.2 | 9.4 | slow_hot | core |
+| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.9 | | tt | core |
+| avdd current (uA) | at most 320 | 275 | | tt | core |
+| start-up after avdd at 90% (us) | at most 50 | 5.9 | 6.9 | slow_hot | core |
 | 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | core |
 | 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold | core |
 | code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | core |
 | controller testbench failures | 0 | 0 | | | RTL, model |
 | unknown outputs after reset | 0 | 0 | | | RTL |
-| slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.40, 0.13 | | | routed |
+| slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.44, 0.15 | | | routed |
 | routing violations and DRC errors | 0 | 0 | | | routed |
 
 Core is the whole receiver with the extracted core, model the behavioural model with parameters
 from this corner's block simulations, RTL the controller in Icarus or through d_cosim, and routed
-the controller after the kit's OpenROAD flow. The model's low cut-off at 2 uA is 4.2 to 6.4% below
-the transistors' at the four corners.
+the controller after the kit's OpenROAD flow. The model's low cut-off at 2 uA is 4.5 to 6.4% below
+the transistors' at the four corners. The lowest cut-off of the model sweep fell from 0.327 to
+0.290 MHz at slow_hot in this run. Its lowest points (3.25 to 4.25 uA) now settle at residuals of
+0.30 to 0.32 uA, the window's lower edge, where the degenerated sink is weakest. The run is the
+first with the power-down switches and with the benches' kit mirror in place of an ideal 10 uA
+reference source. Which of the two moved those points was not isolated.
 
 The core's own configuration, signoff/tia_core.toml, signs off its DRC, LVS and extraction and
 its feedback-capacitance row at the four corners, and catches the planted Rf2 layout slip in LVS.
-signoff/nislume.toml catches the three other planted slips: Cf2 in picofarads (bandwidth),
-Cint a tenth of its area (highest cut-off of the model sweep) and a dwell counter that is never
-reloaded (controller testbench). The crossing and mismatch runs outside CI are recorded in
+signoff/nislume.toml catches the four other planted slips: Cf2 in picofarads (bandwidth),
+Cint a tenth of its area (highest cut-off of the model sweep), a dwell counter that is never
+reloaded and a count cleared while ready is low, which loses the code at every power-down (both
+controller testbench). The crossing and mismatch runs outside CI are recorded in
 doc/crossings.rst.
 
-Both configurations end SIGNOFF PASS. signoff/pending lists the two items still open: the
-power-down, which is later work, and an operating point that converges without ngspice's
-transient start.
+Both configurations end SIGNOFF PASS. signoff/pending lists the one item still open: an
+operating point that converges without ngspice's transient start.
 
 ## Ports
 
@@ -96,11 +100,61 @@ transient start.
 | inn | input | avdd | matched 5 pF dummy |
 | outp, outn | output | avdd | differential output at one second-stage vgs (0.65 to 0.81 V), 0.25 pF load each |
 | ibias | input | avdd | 10 uA reference sunk by the bench |
-| clk | input | dvdd | 1 MHz controller clock |
+| en | input | dvdd | high runs the receiver, low powers it down; reads low when dvdd is absent |
+| clk | input | dvdd | 1 MHz controller clock, may stop while en is low |
 | rst_n | input | dvdd | asynchronous reset, released synchronously |
 | code[3:0] | output | dvdd | offload steps in use, also an ambient light reading |
 
 Photocurrent into inp makes v(outp) - v(outn) positive.
+
+## Power-down
+
+A patch listens in bursts, so the receiver spends most of its time powered down. With en low the
+bias block opens its reference path (the ibias pin then draws nothing), pulls vbp and vbpc to
+avdd and nref to vss, and discharges the ready-delay capacitor, so ready falls at once. The other
+blocks follow only once that capacitor has fallen: d1p and d1n go to vss, so both outputs sit at
+vss through Rf1, vctl and the offload gate line go to vss, and every gate that a dvdd inverter
+sees is held at a rail. A short en pulse therefore either runs the whole wake sequence or
+disturbs nothing. The controller holds its code while ready is low, with or without the clock,
+so the receiver wakes without a new acquisition.
+
+| Time after en rises | Event |
+|---|---|
+| 0 | the level converter releases the references, the blocks start to recover |
+| 2.3 to 4 us | vbp, vbpc and the output common mode back within 2 mV, 2 mV and 10 mV |
+| 2 to 4 us | differential output within 3 mV of its final value (mean over four symbols) |
+| 7.8 to 9.3 us | ready rises (the ready delay restarts from zero at every wake) |
+| 9.6 to 12.6 us | offload gate line within 0.5% (about 5 pF of line) |
+| 18 to 22 us | first decision of the controller, clamp steps included (ready, two synchroniser clocks, a full dwell, one clock to register) |
+
+The reference, common-mode and gate-line times come from short scratch decks on the schematic at
+tt and slow_cold, run while the power-down was designed and not kept in the project. The output and ready times are those of the sign-off run below, at the four corners.
+
+The kept code is right for the same mean photocurrent, data included, as before the power-down.
+If the light changed meanwhile, the ordinary loop moves from the kept code after the first dwell.
+
+The power-down figures come from the same run. The start-up bench goes on after its acquisition
+with 1.75 uA of ambient and 4-PPM data (code 3), holds en low from 80 to 110 us, and judges the
+data from 130 us. The en-low start-up deck ramps avdd with en held low and raises en at 25 us.
+Currents are means over 10 us of the transient. The controller's flip-flops are an XSPICE model
+and draw nothing, so the dvdd figures hold only the kit buffers and our level converters.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| avdd current, en low after running (uA) | at most 1 | 0.013 | 0.074 | 0.0027 | 0.022 |
+| dvdd current, en low after running (uA) | at most 1 | 0.0042 | 0.0015 | 0.0022 | 0.015 |
+| wake-up, output within 3 mV (us) | at most 20 | 4 | 4 | 2 | 4 |
+| ready after en rises (us) | | 8.5 | 8.5 | 9.3 | 7.8 |
+| code moves from en falling | 0 | 0 | 0 | 0 | 0 |
+| 4-PPM errors from 20 us after en rises | 0 | 0 | 0 | 0 | 0 |
+| 4-PPM eye after the wake (mV) | | 30.5 | 35.0 | 36.8 | 24.5 |
+| avdd current, avdd ramped with en low (uA) | at most 1 | 0.00045 | 0.00013 | 0.00060 | 0.00098 |
+| dvdd current, avdd ramped with en low (uA) | at most 1 | 0.028 | 0.0079 | 0.011 | 0.078 |
+| ready while en is low | 0 | 0 | 0 | 0 | 0 |
+| ready after en rises, from the en-low ramp (us) | at most 50 | 8.5 | 8.5 | 9.2 | 7.8 |
+
+The wake-up time is read on the output's mean over each four symbols, so it comes in steps of
+2 us.
 
 ## Layout of the repository
 
@@ -144,7 +198,13 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 67344e7
-on this machine (8 cores) took 28.5 minutes of wall time and 152 CPU minutes (user and system),
-against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The margin on wall time is small,
-and the same machine has run the same work up to 1.7 times slower.
+The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 8cfb869
+on this machine (8 cores), with nothing else running, took 20.9 minutes of wall time and 123 CPU
+minutes (user and system), against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The
+rows took 986 s and the faults 258 s after them. Every figure equals that of the run at 7656917,
+whose last two minutes shared the machine with two crossing runs (23.9 minutes, 145 CPU
+minutes). The locked limits list the function and start-up rows first, so those
+eight runs start together. The function and cut-off benches skip gmin and source stepping,
+whose pivot order had made the slow_cold function run 1.8 times as costly as the others, and the
+start-up bench runs on KLU for the same reason. The same machine has run the same work up to 1.7
+times slower.
