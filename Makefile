@@ -23,12 +23,15 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/tia_core.gds
+# Each drawn block is one Magic script, layout/BLOCK.tcl, which sources layout/draw.tcl.
+LAYOUT_BLOCKS := tia_core
 
-build/layout/tia_core.gds: layout/tia_core.tcl layout/add_extblock.py
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mkdir -p $(dir $@)
 	rm -f $@
-	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tia_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 	$(PYTHON_EXE) layout/add_extblock.py $@
 

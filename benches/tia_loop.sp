@@ -21,6 +21,7 @@ Lhold vctl vsink 1e6
 Chold vsink 0 1
 Xwindow vres vlo vhi up dn vbp pd avdd dvdd 0 window
 Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd 0 offload
+Xroutes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd 0 routes
 
 * INJECTION
 Vinjp fbp outp dc 0 ac 0.5 0

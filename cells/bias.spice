@@ -8,7 +8,6 @@
 XMref ref ref avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 10 uA, 1 uA/um at l=2u
 XRvbp ref vbp vss rppd w=0.5e-6 l=393.5e-6 b=0      ; 200k, with Cvbp a 0.8 MHz pole on the reference noise
 XCvbp avdd vbp cap_cmim w=26e-6 l=26e-6               ; 1 pF to avdd so vsg holds through supply steps
-CwVbp vbp vss 40f
 
 * NMOS MIRROR
 * XMpn has no vbpc cascode on purpose. The vbpc sink hangs from nref, so a cascode here would
@@ -25,13 +24,11 @@ XMcd cd cd avdd avdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 XRc cd vbpc vss rppd w=0.5e-6 l=1181e-6 b=0          ; 600k
 XMcnc vbpc ncas cn1 vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; holds XMcn at the diode's vds
 XMcn cn1 nref vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; 1 uA
-CwVbpc vbpc vss 40f
 
 * VOCM REPLICA
 XMvp vp1 vbp avdd avdd sg13_hv_pmos w={replica_current} l=2u ng=1 ad={0.34e-6*replica_current} as={0.34e-6*replica_current} pd={2*replica_current+0.68e-6} ps={2*replica_current+0.68e-6}  ; 8.4 uA
 XMvpc vocm vbpc vp1 avdd sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; keeps the feed off the avdd swing
 XMvn vocm vocm vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; M5 replica, l as M5
-CwVocm vocm vss 20f
 
 * WINDOW LIMITS
 * Ten 0.1 uA fingers on the diode, three and eleven on the outputs, so the 0.3 and 1.1 uA ratios
@@ -45,8 +42,6 @@ XRlo vlo vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
 XMhi hi1 wd avdd avdd sg13_hv_pmos w=11u l=4u ng=11 ad=1.87p as=2.04p pd=14.74u ps=16.08u  ; 1.1 uA
 XMhic vhi vbpc hi1 avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMloc
 XRhi vhi vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
-CwVlo vlo vss 20f
-CwVhi vhi vss 20f
 
 * SUPPLY DETECTOR
 * Two pMOS diodes and the threshold of XMdet: det falls once avdd passes 2.1 to 2.5 V.
@@ -76,7 +71,6 @@ XMtd t sleep vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XMl1p nr rav dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; on at 1.08 V of vsg
 XMl1n nr rav vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; minimum length
 Xready ready nr dvdd vss sg13g2_inv_1    ; kit inverter, drives the controller input buffer
-CwReady ready vss 20f
 
 * LEVEL CONVERTER
 * en low or absent lets the weak pMOS pull ratio high. Its current flows only while the
@@ -95,7 +89,6 @@ XMg1p gs awake avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68
 XMg2p pd rav gs avdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; as XMg1p
 XMg1n pd awake vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; releases at once
 XMg2n pd rav vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMg1n
-CwPd pd vss 50f
 
 * POWER-DOWN SWITCHES
 * The bias block follows the raw power-down. Gating it by pd too would close a loop through vbp,

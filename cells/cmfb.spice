@@ -22,6 +22,5 @@ XCC vcmfb vss cap_cmim w=11.5u l=11.5u     ; 0.2 pF, dominant pole
 
 * WIRE LOADS
 Cwcm cm vss 5f
-Cwvcmfb vcmfb vss 20f
 
 .ends cmfb

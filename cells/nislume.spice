@@ -9,7 +9,28 @@ Xcmfb outp outn vocm vcmfb vbp avdd vss cmfb
 Xservo outp outn vctl vctl inp vres clamp vbp pd avdd dvdd vss servo
 Xwindow vres vlo vhi up dn vbp pd avdd dvdd vss window
 Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd vss offload
+Xroutes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd vss routes
 .ends nislume_analog
+
+* ROUTES BETWEEN BLOCKS
+* Estimated loads of the wires that join the leaves. The top level is not drawn, so they stay
+* here whichever leaves are drawn; a drawn leaf loses only the estimates of its own wiring.
+.subckt routes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd vss
+Cwinp inp vss 30f        ; to the servo's sink (10f) and the offload array (20f)
+Cwinn inn vss 20f        ; to the offload's dummy array
+Cwvcmfb vcmfb vss 20f    ; cmfb output to the first-stage loads
+Cwres vres vss 15f       ; sink source to the window's filter (5f in the servo, 10f to the window)
+Cwclamp clamp vss 5f     ; clamp flag to the controller's input buffer
+Cwup up vss 5f           ; comparator outputs to the controller's input buffers
+Cwdn dn vss 5f
+Cwvbp vbp vss 40f        ; reference lines that reach every block
+Cwvbpc vbpc vss 40f
+Cwvocm vocm vss 20f
+Cwvlo vlo vss 20f
+Cwvhi vhi vss 20f
+Cwready ready vss 20f
+Cwpd pd vss 50f
+.ends routes
 
 * WHOLE RECEIVER
 .subckt nislume inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd vss

@@ -61,7 +61,6 @@ XMu14 inp g s14 vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 XMs14 s14 t14 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as XMs1
 XMu15 inp g s15 vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; as XMu1
 XMs15 s15 t15 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as XMs1
-CwInp inp vss 20f
 
 * DUMMY ON INN
 XMd1 inn g d1 vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMu1
@@ -94,5 +93,4 @@ XMd14 inn g d14 vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 XMds14 d14 vss vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as XMs1
 XMd15 inn g d15 vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; as XMu1
 XMds15 d15 vss vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as XMs1
-CwInn inn vss 20f
 .ends

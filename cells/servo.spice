@@ -51,7 +51,4 @@ XMZF caught pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.12p as=0.12p pd=1.4
 
 * WIRE LOADS
 Cwctl vctl vss 5f
-Cwinp inp vss 10f
-Cwres vres vss 5f
-Cwclamp clamp vss 5f
 .ends

@@ -40,8 +40,5 @@ XMUZ uptwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps
 XMDZ dntwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; as XMUZ
 
 * WIRE LOADS
-Cwres vres vss 10f
 Cwfilt filt vss 10f
-Cwup up vss 5f
-Cwdn dn vss 5f
 .ends

@@ -20,49 +20,7 @@ set finger_pitch 0.88  ;# sg13_hv at l 0.5, from the generator
 cellname rename (UNNAMED) tia_core
 load tia_core
 
-# DRAWING HELPERS
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-array set via_metals {
-    via1 {metal1 metal2}
-    via2 {metal2 metal3}
-    via3 {metal3 metal4}
-    via4 {metal4 metal5}
-    via5 {metal5 metal6}
-}
-
-# Metal is painted around the cut first, because Magic's contact box only just covers the cut.
-proc via {cut x y w h {margin 0.1}} {
-    global via_metals
-    foreach metal $via_metals($cut) {
-        rect $metal [expr {$x - $w / 2 - $margin}] [expr {$y - $h / 2 - $margin}] \
-            [expr {$x + $w / 2 + $margin}] [expr {$y + $h / 2 + $margin}]
-    }
-    rect $cut [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
-}
-
-proc place {device name cx cy parameters} {
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$device $name {*}$parameters
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [snap [expr {$cx - ($x1 + $x2) / 2.0}]]
-    set dy [snap [expr {$cy - ($y1 + $y2) / 2.0}]]
-    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
-    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
-    select clear
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # CHANNEL
 # One Metal3 track a net, between the north and south rows of every block. The
@@ -91,12 +49,6 @@ proc drop_m4 {x y net {width 0.8}} {
     rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($net)
     via via3 $x $track_y($net) 0.4 0.4 [expr {$half - 0.2}]
     lappend track_x($net) $x
-}
-
-# Metal2 to Metal4 at a strap end.
-proc stack_m2_m4 {x y} {
-    via via2 $x $y 0.4 0.4 0.2
-    via via3 $x $y 0.4 0.4 0.2
 }
 
 # FET UNIT WIRING
