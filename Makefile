@@ -55,15 +55,19 @@ test: all
 	$(TCLSH) tests/test_logic.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/nislume.toml,$(CONFIGS))
 
-# The configurations run side by side, so the core's checks stay off the function run's path.
+# The receiver's configuration starts first. The drawn blocks' own configurations, which take
+# seconds each, follow one after another at a lower priority beside it, so they take the cores
+# that the receiver's runs leave idle and stay off the function runs' path.
 signoff: all
 	mkdir -p build/logs
-	status=0; jobs=""; \
-	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	status=0; \
+	$(SIGNOFF) run signoff/nislume.toml > build/logs/nislume.log 2>&1 & receiver=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	    nice -n 10 $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	for job in $$jobs; do wait $$job || status=1; done; \
+	wait $$receiver || status=1; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
