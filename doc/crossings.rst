@@ -286,8 +286,8 @@ Power-down
 
 The start-up bench with its power-down and wake-up was run at the two crossings that stress the
 power-down most, with every block as its schematic (the core too), by ``make crossings-power-down``
-(``signoff sim benches/crossings.toml startup --corner ss_3v6_0c,ff_3v0_70c -j 2``) at commit
-7656917. ss_3v6_0c gives the en converter its weakest drive (ss, 0 C, en at dvdd = 1.08 V
+(``signoff sim benches/crossings.toml startup --corner ss_3v6_0c,ff_3v0_70c -j 2``) with the
+circuits and benches of commit 6e1c0bd. ss_3v6_0c gives the en converter its weakest drive (ss, 0 C, en at dvdd = 1.08 V
 against the pull-up at avdd = 3.6 V), and ff_3v0_70c is fast and hot at low supply, with
 dvdd = 1.08 V. Every row is met at both.
 

@@ -9,7 +9,7 @@ through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 u
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
 Every figure here comes from one sign-off run, `signoff run signoff/nislume.toml`, made by .ci/run
-on a clean clone of commit 7656917 on 8 cores (the run we call the release run below). In that run
+on a clean clone of commit 6e1c0bd on 8 cores (the run we call the release run below). In that run
 the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2) is its netlist
 extracted from the layout, capacitance only, and every other block is its schematic with junction
 areas and estimated wire loads. Rows marked model come from the Verilog-A model with parameters

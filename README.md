@@ -38,7 +38,7 @@ level.
 The input pair, the second stages and the feedback networks are drawn as one core cell
 (doc/tia_core.png, 107.8 by 69.6 um), which passes the kit's DRC and matches its schematic in
 LVS. Every figure below comes from the sign-off run `signoff run signoff/nislume.toml` of the
-clean-clone CI run at commit 7656917, with the core's extracted netlist (capacitance only) and
+clean-clone CI run at commit 6e1c0bd, with the core's extracted netlist (capacitance only) and
 every other block as its schematic. The corners are those of the specification: tt (3.3 V, 27 C),
 slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
 resistor and capacitor corners that go with each. signoff labels the transistor and model rows
@@ -198,12 +198,12 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 8cfb869
-on this machine (8 cores), with nothing else running, took 20.9 minutes of wall time and 123 CPU
-minutes (user and system), against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The
-rows took 986 s and the faults 258 s after them. Every figure equals that of the run at 7656917,
-whose last two minutes shared the machine with two crossing runs (23.9 minutes, 145 CPU
-minutes). The locked limits list the function and start-up rows first, so those
+The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 6e1c0bd
+on this machine (8 cores) took 22.7 minutes of wall time and 134 CPU minutes (user and system),
+against our bounds of 30 minutes on 8 cores and 200 CPU minutes, with three layout jobs sharing
+the machine for its last 15 minutes. The rows took 1,076 s and the faults 279 s after them. An
+earlier run of the same circuits and benches with nothing else running took 20.9 minutes and
+123 CPU minutes. The locked limits list the function and start-up rows first, so those
 eight runs start together. The function and cut-off benches skip gmin and source stepping,
 whose pivot order had made the slow_cold function run 1.8 times as costly as the others, and the
 start-up bench runs on KLU for the same reason. The same machine has run the same work up to 1.7
