@@ -20,7 +20,4 @@ XMDA ref ref vss vss sg13_hv_nmos w=3u l=3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6
 XMDB vcmfb ref vss vss sg13_hv_nmos w=3u l=3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u    ; mirror of XMDA, output to the load gates
 XCC vcmfb vss cap_cmim w=11.5u l=11.5u     ; 0.2 pF, dominant pole
 
-* WIRE LOADS
-Cwcm cm vss 5f
-
 .ends cmfb
