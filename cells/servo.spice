@@ -49,6 +49,4 @@ XMI2N clamp caughtb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8
 XMZC vctl pd vss vss sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u    ; narrowest, adds under 0.5 fF to vctl and leaks femtoamperes
 XMZF caught pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u    ; smallest, caught carries only 25 nA
 
-* WIRE LOADS
-Cwctl vctl vss 5f
 .ends
