@@ -24,6 +24,9 @@ Iinj 0 vcmfb_out dc 0 ac 0
 
 .control
 set num_threads=1
+* Gmin and source stepping are skipped and the transient start runs 40 us at 20 ns steps, as in
+* the ac bench. With the drawn cmfb the default start stops with "timestep too small" at tt.
+optran 0 0 0 20n 40u 0
 op
 ac dec 40 10k 1g
 let tv = -v(vcmfb_out) / v(vcmfb)
