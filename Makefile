@@ -80,27 +80,31 @@ clean:
 # Outside CI. Each command leaves its table in spec/table.md under its own folder.
 
 CORES ?= 4
-CROSSING_BENCHES := bias_startup_block tia_op cmfb_loop_block servo_loop_block window_step offload_noise
+CROSSING_BENCHES := bias_startup_block cmfb_loop_block servo_loop_block window_step offload_noise
 
 .PHONY: crossings crossings-power-down mismatch
 
-crossings: rtl stimulus
+# tia_op reads a device's gm, which only the schematic keeps.
+crossings: rtl stimulus layout
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j $(CORES) --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml tia_op --schematic -j $(CORES) --out build/crossings/probes || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CORES) --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml ac cutoff -j $(CORES) --out build/crossings/receiver || status=1; \
 	exit $$status
 
-crossings-power-down: rtl stimulus
+crossings-power-down: rtl stimulus layout
 	$(SIGNOFF) sim benches/crossings.toml startup --corner ss_3v6_0c,ff_3v0_70c -j 2 --out build/crossings/power_down
 
 # The function runs are listed first so that they start first, because each takes about 20 minutes.
-mismatch: rtl stimulus
+mismatch: rtl stimulus layout
 	$(SIGNOFF) sim benches/mismatch.toml function offset cutoff -j $(CORES) --out build/mismatch
 
 .PHONY: layout-png
 
-layout-png: build/layout/tia_core.gds
-	$(PYTHON_EXE) layout/render_png.py $< doc/tia_core.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp 600
+layout-png: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	    $(PYTHON_EXE) layout/render_png.py build/layout/$$block.gds doc/$$block.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp 600 || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Drawn from the folder of a finished sign-off run, outside CI.

@@ -133,6 +133,52 @@ Layout of the core
   on the extracted core stays with the receiver's configuration, where the undrawn blocks are
   judged as schematics.
 
+Layout of the loads, cmfb and servo
+-----------------------------------
+
+- Gate stubs placed between two finger pads on a multi-finger gate bar left Metal2 notches under
+  0.21 um (M2.b) in tia_loads. Each stub now sits on one finger's own pad.
+- The Metal2 drain pads of the smallest devices (XMZP and XMZN, 0.078 um2) and the generator's
+  pads at the ends of rppd segments linked on Metal1 (XRSP in cmfb) failed the 0.144 um2 minimum
+  area (M2.d). The pads are extended over the guard ring, and every resistor end gets a 0.4 um
+  Metal2 square.
+- After the gate stubs moved, the lower vbpc line of tia_loads stopped short of one cascode's
+  stub and LVS found XM6PC's gate open. The line now runs to the stub.
+- The thick-oxide space (0.86 um) and pSD space (0.31 um) rule out small gaps between nMOS units
+  of unequal height, so XMZP and XMZN sit 1.8 um from the XM4 dummies.
+- Fifteen tail fingers do not split into a common centroid, so XMT and XMTC are drawn as ten
+  fingers of 15 um each (the same W and L), in the order dummy, XMT, XMTC, XMTC, XMT, dummy. A
+  first floor plan with three XMT units in one row came out 63 by 47 um.
+- In the servo, Metal1 joins between abutting nMOS guard rings made the ring wider than 0.3 um at
+  0.185 um from the generator's gate bar (M1.e). Rings are now joined only by 0.16 um extensions
+  of their sides, since a 0.1 um join failed M1.a.
+- The generator's own source and drain vias on the 0.3 and 0.5 um wide devices sit too close to
+  their gate bars (M2.b, M1.b), 0.3 um strips are under the Metal1 area minimum (M1.d), and
+  botc 0 breaks the gate's pSD enclosure (pSD.i). Those devices have no guard ring, and each
+  strip is led sideways to a Metal1 pad with its via.
+- A ringless device (XMI1N) left its thick-oxide island 0.66 um from its neighbours' oxide
+  (TGO.e). It now abuts XMN5's oxide.
+- A 0.3 um Metal2 tie met the generator's dog-bone gate bar of XMR1, XMR2 and XMCB with a notch,
+  and 0.6 um via pads on Metal3 tracks 0.7 um apart were too close (M2.b, M3.b). The tie is
+  0.6 um wide, the tracks are at a 0.9 um pitch, and via2 pads beside a gate bar are small.
+- The turn of the vctl Metal3 line overlapped the casc via pad beside it, and LVS found casc
+  shorted to vctl. A missing Metal3 segment had also left the pair's drains off vctl. vctl now
+  turns below the casc via.
+- Rings of XMP1, XMB1, XMI1P, XMZF and XMI2N shared a well or the substrate with their neighbours
+  but were not joined by metal, and LVS reported their sources as reaching the net only through
+  the well. Metal1 now joins those rings.
+- The pair XM1 and XM2 keep their bodies on their sources, as the schematic has them, so their
+  wells (src1 and src2) are apart from the avdd wells and from each other, 1.8 um apart. The
+  dvdd inverters' pMOS sit in a well of their own.
+- cmfb's first supply-current row had the plan's 15 uA as a flat maximum, which the schematic
+  misses by 0.06 to 0.12 uA from channel-length modulation in the tails alone, and the drawn
+  block by 0.2 to 0.36 uA. The extra current comes from splitting each 7.5 um tail into two
+  3.75 um units for the common centroid (a tt rerun of the extraction with the units merged back
+  read 15.09 uA again). The row now holds the current within 5% of the 15 uA budget.
+- With the drawn cmfb, the common-mode loop bench's operating point failed at tt ("timestep too
+  small" in the default transient start). The bench now skips gmin and source stepping and
+  starts from 40 us at 20 ns steps, as the ac bench does.
+
 Whole receiver
 --------------
 
