@@ -24,6 +24,9 @@ Cloadn outn 0 0.25p
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp)
+* Gmin and source stepping are skipped and the transient start runs 40 us at 20 ns steps. With
+* the drawn loads and cmfb the default start stops with "timestep too small" at slow_hot.
+optran 0 0 0 20n 40u 0
 op
 let common = 0.5 * (v(outp) + v(outn))
 echo "v_common = $&common"
