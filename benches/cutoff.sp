@@ -11,7 +11,8 @@ nislume low cut-off after the offload settles
 .param iph=2u
 .param step_time={iph > 3u ? 115u : (iph > 1u ? 56u : 36u)}
 .csparam stop_time={(iph > 3u ? 115u : (iph > 1u ? 56u : 36u)) + 12u}
-.option reltol=1e-4
+* KLU, as in the function bench
+.option reltol=1e-4 klu
 .include cells/nislume.spice
 .include benches/include/supplies.inc
 .include benches/include/frontend.inc

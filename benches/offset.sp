@@ -9,6 +9,7 @@ nislume differential output offset at the held codes of 5 uA of ambient
 .include benches/include/held_code.inc
 
 Iambient vpd inp dc 5u
+.option klu
 
 Xanalog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd 0 nislume_analog

@@ -5,6 +5,9 @@ nislume start-up from an avdd ramp with en held low
 .include benches/include/frontend.inc
 .include benches/include/logic.inc
 
+* KLU, as in the start-up bench
+.option klu
+
 * SUPPLIES
 Vavdd avdd_source 0 pwl(0 0 1u 0 6u {vdd})
 Ravdd avdd_source avdd 0.5

@@ -179,6 +179,25 @@ Layout of the loads, cmfb and servo
   small" in the default transient start). The bench now skips gmin and source stepping and
   starts from 40 us at 20 ns steps, as the ac bench does.
 
+- With the four leaves drawn, a whole-receiver transient cost 1.9 times as much as with the core
+  alone (the function run at slow_cold, 970 s against 425 s, with the same time points). Magic
+  extracts every finger as a device of its own, so the receiver has 331 MOS instances against
+  236, the series rppd segments add 44 resistor instances with their nodes, and the coupling
+  capacitors fill the sparse solver's factors. On the first 20 us of that run the matrix load
+  took 70 s against 45 s and the factorisation 25 s against 5 s. KLU factors the same matrix in
+  5 s, and the whole 20 us took 76 s against 54 s for the core alone on the default solver. The
+  function, cut-off, offset, en-low start-up and model receiver decks now run on KLU, as the
+  start-up bench already did. The cut-off operating point at tt that had stopped on KLU
+  converges now.
+
+- Once the servo was drawn, the planted Cint fault changed only the schematic, which no receiver
+  run simulates any more, so it would have passed unseen (as the Cf2 fault would have once the
+  core was drawn). The patch now draws XCI with a tenth of its area in layout/servo.tcl as well,
+  and LVS still matches. It runs against the servo's integrator row, a bench of seconds, rather
+  than the model sweep, which costs four model runs (about 13 CPU minutes with the drawn leaves).
+  The integrator row reads 14.8 to 19.5 MHz with the fault against its 9.4 MHz limit, and a model
+  run at tt with the fault read 1.61 MHz against the sweep's 1 MHz limit.
+
 Whole receiver
 --------------
 

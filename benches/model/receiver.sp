@@ -11,6 +11,7 @@ Iambient vpd inp pwl(0 0 1u 0 1.1u 2u 56u 2u 56.01u 1.9u)
 Vmarker marker 0 pwl(0 1 56u 1 56.01u 0)
 
 Xrx inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
+.option klu
 
 .control
 set num_threads=1

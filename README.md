@@ -156,7 +156,36 @@ and draw nothing, so the dvdd figures hold only the kit buffers and our level co
 The wake-up time is read on the output's mean over each four symbols, so it comes in steps of
 2 us.
 
-## Layout of the repository
+## Layout
+
+Four leaves are drawn: the transimpedance core, its loads, the cmfb and the servo. Each is a
+Magic Tcl script under layout/ that places the kit's device generators and wires them with
+explicit boxes, using the helpers in layout/draw.tcl. `make layout` writes the GDS files under
+build/layout, and a KLayout step adds the EXTBlock layer that Magic leaves out over rppd.
+`make layout-png` draws the pictures in doc/ with layout/render_png.py. Each drawn block has a
+configuration of its own in signoff/ (kind analog) that runs the kit's KLayout DRC, Magic
+extraction with a netgen match against the schematic, and one row on the block alone. The
+receiver's configuration simulates all four as their extracted netlists, capacitance only.
+Bias, window and offload are still schematics with estimated wire loads.
+
+| Block | Size (um) | Matching | DRC errors | LVS | Own row, limit | Figure at the four corners | Picture |
+|---|---|---|---|---|---|---|---|
+| tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | 36.1 to 43.9 fF | doc/tia_core.png |
+| tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | 149.5 to 149.6 uA | doc/tia_loads.png |
+| cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | 15.22 to 15.36 uA | doc/cmfb.png |
+| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 4.33 to 6.03 MHz | doc/servo.png |
+
+The block rows come from the limits the plan sets for each block: the 50 fF that the bandwidth
+budget allows Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb
+(within 5%), and the integrator's gm_err/(2 pi Cint), which the stretch window of the low
+cut-off bounds to 2.35 to 9.4 MHz through Rt/(n Rs) near 0.085.
+
+The routes between blocks are not drawn, so their estimated loads stay in the routes subcircuit
+of nislume_analog, and a drawn leaf drops only the estimates of its own wiring. inp carries 50 fF
+of estimated route load in all, 30 fF there and 20 fF in the tia level, besides what the
+extraction of the core and the servo puts on it.
+
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -166,10 +195,10 @@ The wake-up time is read on the output's mean over each four symbols, so it come
 | flow/ | the controller's script, constraints and hooks for the kit's OpenROAD flow |
 | benches/ | ngspice testbenches, one a row group of the specification, and each block's own benches |
 | scripts/ | Tcl measurements, stimulus and the command benches (model, logic, reset), and the datasheet's plots |
-| layout/ | the Magic Tcl script of the drawn core, its GDS fix-up and its picture |
+| layout/ | the Magic Tcl scripts of the drawn blocks with their shared helpers, the GDS fix-up and the picture script |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, test inputs (cases) and planted faults |
-| doc/ | datasheet with its plots, design review, design notes, crossing and mismatch runs, the core's picture |
+| doc/ | datasheet with its plots, design review, design notes, crossing and mismatch runs, the drawn blocks' pictures |
 
 ## Use
 
@@ -178,12 +207,12 @@ module (`$PYTHON_EXE`), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_
 the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. The datasheet's plots also need
 gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-    make signoff    # builds the controller, the stimulus, the core's layout and the model, then
-                    # signs off every configuration in signoff/, side by side
+    make signoff    # builds the controller, the stimulus, the layouts and the model, then
+                    # signs off every configuration in signoff/
     make test       # the tests of the project's own measurement scripts
 
-`make layout` builds build/layout/tia_core.gds alone and `make layout-png` draws doc/tia_core.png
-from it. `make model` compiles the behavioural model, `make flow` takes the controller through the
+`make layout` builds the drawn blocks' GDS files under build/layout and `make layout-png` draws
+their pictures in doc/. `make model` compiles the behavioural model, `make flow` takes the controller through the
 flow into build/flow, and `make plots RUN=FOLDER` draws the datasheet's plots from the folder of a
 finished sign-off run (build/signoff/nislume by default). `make crossings` and `make mismatch` run the longer records outside CI (see
 doc/crossings.rst).
