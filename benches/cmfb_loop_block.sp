@@ -37,6 +37,9 @@ Iinj 0 vcmfbt dc 0 ac 0
 .control
 set num_threads=1
 save v(vcmfb) v(vcmfbt) i(vinj)
+* The transient start of the cmfb_loop bench, because the drawn cmfb's default start stopped
+* with "timestep too small" at ss, 3.0 V, 0 C.
+optran 0 0 0 20n 40u 0
 ac dec 50 10k 2g
 let tv = -v(vcmfb)/v(vcmfbt)
 alter @vinj[acmag] = 0
