@@ -26,7 +26,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Each drawn block is one Magic script, layout/BLOCK.tcl, which sources layout/draw.tcl.
 LAYOUT_BLOCKS := tia_core tia_loads cmfb servo
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) $(LAYOUT_BLOCKS:%=build/reduced/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mkdir -p $(dir $@)
@@ -34,6 +34,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# The receiver's runs take each drawn block's extraction with its fingers merged and its
+# dummies dropped, which evaluates as many MOS devices as the schematic has.
+build/reduced/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice scripts/reduce_netlist.tcl
+	mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/$*.toml
+	$(TCLSH) scripts/reduce_netlist.tcl build/extracted/$*.spice $@
 
 build/rtl/offload_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -53,6 +60,7 @@ test: all
 	$(TCLSH) tests/test_cases.tcl
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_logic.tcl
+	$(TCLSH) tests/test_reduce.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out signoff/nislume.toml,$(CONFIGS))

@@ -25,6 +25,9 @@ Iinj 0 vctl dc 0 ac 0
 
 .control
 set num_threads=1
+* The transient start of the ac bench, because with the drawn leaves the default start stopped
+* with "timestep too small" at tt. The setting holds for both operating points.
+optran 0 0 0 20n 40u 0
 
 * residual at ilo
 op

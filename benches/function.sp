@@ -9,8 +9,8 @@ nislume 4-PPM reception over ambient steps
 
 Xrx inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
 
-* KLU, because the couplings of the drawn leaves fill the default solver's factors. The slow_cold
-* run took 970 s on it against 600 s on KLU.
+* KLU, because the couplings of the drawn leaves fill the default solver's factors. With every
+* finger extracted, the slow_cold run took 970 s on it against 600 s on KLU.
 .option klu
 
 .control

@@ -32,6 +32,8 @@ Iinjn 0 outn dc 0 ac 0 180
 
 .control
 set num_threads=1
+* the transient start of the ac bench
+optran 0 0 0 20n 40u 0
 op
 ac dec 40 100k 1g
 let tv = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))

@@ -3,9 +3,10 @@ Crossings and mismatch runs
 
 The receiver was run outside CI at the crossings of the supply, temperature and process ranges
 that the Nislume specification asks for before the corners count as closed, and with fixed-seed
-mismatch at the typical corner and the two offset extremes. Every figure below comes from the
-schematic, because these runs were made before the core's layout was signed off, except where a
-table says otherwise. None of them is a sign-off.
+mismatch at the typical corner and the two offset extremes. The last section holds the runs on
+the four drawn leaves, which stand for the receiver as it is now. The sections before it come
+from earlier runs on the schematic, made before the core's layout was signed off, except where a
+table says otherwise, and are kept for comparison. None of them is a sign-off.
 
 Commands
 --------
@@ -341,3 +342,153 @@ Misses
 - The ac bench at ff_wcs_3v6_0c gave no value in the first run, because the default transient
   start stopped with "timestep too small". It was mended in the bench's start, as described
   above, and is no longer a miss.
+
+On the drawn leaves
+-------------------
+
+Both targets were run again with tia_core, tia_loads, cmfb and servo as their extracted netlists
+(capacitance only) and bias, window and offload as schematics, on the circuits and benches of
+commit 2277a42: ``make crossings CORES=3`` and ``make mismatch CORES=4``. The two configurations
+now carry the same layout keys as the receiver's. tia_op still runs on the schematic, because it
+reads a device's gm. The common-mode block bench first stopped at ss_3v0_0c with "timestep too
+small" in its default transient start. It now starts as the cmfb_loop bench does, and that one
+run was repeated with ``signoff sim benches/crossings.toml cmfb_loop_block --corner ss_3v0_0c``.
+The mismatch run started before the function, cut-off and offset benches moved to KLU, so every
+sample in it used ngspice's default solver.
+
+Block benches at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_3v0_0c
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+     - ss_3v6_0c
+   * - gm5 (mS), tia_op, schematic
+     - at least 0.4
+     - 0.485
+     - 0.433
+     - 0.419
+     - 0.503
+     - 0.486
+   * - common-mode loop phase margin (deg), cmfb_loop_block
+     - at least 45
+     - 63.4
+     - 63.5
+     - 64.0
+     - 63.0
+     - 63.4
+   * - rejection loop phase margin (deg), servo_loop_block
+     - at least 45
+     - 87.2
+     - 86.9
+     - 86.9
+     - 87.2
+     - 87.2
+   * - ready after start (us), bias_startup_block
+     -
+     - 11.0
+     - 9.1
+     - 9.9
+     - 10.8
+     - 11.5
+   * - vocm error (mV), bias_startup_block
+     -
+     - -2.8
+     - 3.7
+     - 3.5
+     - -2.4
+     - -2.8
+   * - tail source margin (mV), bias_startup_block
+     -
+     - 366
+     - 286
+     - 258
+     - 399
+     - 368
+   * - up and dn steps (us), window_step
+     -
+     - 4.7, 6.9
+     - 3.3, 3.0
+     - 3.3, 3.0
+     - 4.7, 7.0
+     - 4.7, 6.9
+   * - offload noise (pA/rtHz), offload_noise
+     -
+     - 0.58
+     - 0.64
+     - 0.62
+     - 0.60
+     - 0.58
+
+bias_startup_block, window_step and offload_noise hold no drawn leaf, so their figures match the
+earlier run except for the bias block's ready delay, which the power-down's converter changed
+before the drawing.
+
+Whole receiver at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+   * - transimpedance at 3 MHz (kOhm)
+     - at least 17
+     - 19.38
+     - 19.31
+     - 23.49
+   * - upper -3 dB frequency (MHz)
+     - at least 10
+     - 31.5
+     - 30.2
+     - 48.5
+   * - low cut-off at 0.5, 2 and 5 uA (MHz)
+     - 0.1 to 1
+     - 0.414, 0.498, 0.499
+     - 0.401, 0.484, 0.419
+     - 0.359, 0.409, 0.408
+
+The cut-off settled at codes 0, 2 and 8 (9 at ss_bcs_3v0_70c and 5 uA) and held them through the
+decay record. The bandwidth rose by 5 to 15 MHz against the schematic run, as it did on the
+specification's corners once the loads and the cmfb were drawn.
+
+Mismatch on the drawn leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - output offset, worst of 20 samples (mV)
+     - at most 20
+     - from the CI run
+     - 7.50
+     - 6.90
+   * - held codes with the residual inside the window, fewest
+     - at least 1
+     - from the CI run
+     - 1
+     - 1
+
+Low cut-off at 2 uA, 5 samples at tt: codes 2, 2, 2, 3 and 2 at the step and 0.443, 0.451, 0.421,
+0.436 and 0.447 MHz (row low_cutoff_mismatch, met). Function, 5 samples at tt: no wrong symbol
+in any sample, eyes of 30.69 to 31.66 mV and no undershoot after the fall. Sample 4 counts one
+code change in a steady span, so row function_mismatch is missed and stands in signoff/pending.
+That sample takes its first step at 14.5 us, the controller's first decision, which lies inside
+the first steady span (10 to 25 us). There 0.5 uA of ambient with the data's mean of 0.5 uA leaves
+1.0 uA in the sink at code 0, 0.1 uA under ihi, and the sample's window reads it above ihi. At
+4 uA samples 4 and 5 settle at code 8 and the others at 7, and all reach 1 or 2 after the fall.
+The earlier
+run on the schematic drew other values for the same seeds, since the extracted leaves hold more
+devices, so the two runs do not compare sample by sample.
+

@@ -189,6 +189,22 @@ Layout of the loads, cmfb and servo
   function, cut-off, offset, en-low start-up and model receiver decks now run on KLU, as the
   start-up bench already did. The cut-off operating point at tt that had stopped on KLU
   converges now.
+- KLU was not enough. The first clean CI run with the drawn leaves took 30.9 minutes and 210 CPU
+  minutes, against our bounds of 30 and 200. Under eight runs at once the function runs took
+  750 s each against 440 s with the core alone, and the start-up runs 540 s against 290 s. The
+  receiver's configuration now simulates each drawn block's extraction with the fingers of each
+  device merged back into one instance (summed width, finger count and junction areas) and its
+  shorted dummies dropped, as the LVS match does, by scripts/reduce_netlist.tcl. Every
+  capacitor, resistor segment and net stays as extracted. The receiver then holds 4, 15, 6 and
+  23 MOS devices in tia_core, tia_loads, cmfb and servo, as the schematics do, where the
+  extraction had 52, 79, 16 and 44. On the first 20 us of the slow_cold function run, a trial of
+  the same reduction took 46 s against 76 s with every finger, both on KLU. The ac bench at slow_hot gave the same
+  transimpedance (23.603 kOhm) and 0.5% more bandwidth (35.51 against 35.32 MHz). A merged
+  device draws one mismatch value where its fingers drew one each. The threshold term scales
+  with the total area either way, but the width term of each finger's edges is drawn once.
+- The same CI run lost dc_loop_phase_margin at tt, whose operating point stopped with "timestep
+  too small" in the default transient start. The rejection-loop and transimpedance-loop benches
+  now start as the ac bench does.
 
 - Once the servo was drawn, the planted Cint fault changed only the schematic, which no receiver
   run simulates any more, so it would have passed unseen (as the Cf2 fault would have once the
