@@ -349,7 +349,8 @@ On the drawn leaves
 Both targets were run again with tia_core, tia_loads, cmfb and servo as their extracted netlists
 (capacitance only) and bias, window and offload as schematics, on the circuits and benches of
 commit 2277a42: ``make crossings CORES=3`` and ``make mismatch CORES=4``. The two configurations
-now carry the same layout keys as the receiver's. tia_op still runs on the schematic, because it
+carry the same layout keys as the receiver's, but simulate Magic's extraction with every finger
+as a device of its own, where the receiver's configuration merges the fingers of each device. tia_op still runs on the schematic, because it
 reads a device's gm. The common-mode block bench first stopped at ss_3v0_0c with "timestep too
 small" in its default transient start. It now starts as the cmfb_loop bench does, and that one
 run was repeated with ``signoff sim benches/crossings.toml cmfb_loop_block --corner ss_3v0_0c``.

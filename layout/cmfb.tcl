@@ -33,13 +33,6 @@ foreach net $channel_nets {
     incr k
 }
 
-proc drop_m2 {x y net} {
-    global track_y track_x
-    rect metal2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $track_y($net)
-    via via2 $x $track_y($net) 0.4 0.4
-    lappend track_x($net) $x
-}
-
 proc drop_m4 {x y net {width 0.6}} {
     global track_y track_x
     set half [expr {$width / 2}]

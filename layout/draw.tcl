@@ -58,3 +58,12 @@ proc port_label {net layer x1 y1 x2 y2 index} {
     label $net center $layer
     port make $index
 }
+
+# A vertical Metal2 stub from y down or up to the net's Metal3 track, with its via2. The block
+# keeps each track's height in track_y and collects the stubs' x in track_x.
+proc drop_m2 {x y net} {
+    global track_y track_x
+    rect metal2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $track_y($net)
+    via via2 $x $track_y($net) 0.4 0.4
+    lappend track_x($net) $x
+}

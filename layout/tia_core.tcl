@@ -34,14 +34,6 @@ foreach net $channel_nets {
     incr k
 }
 
-# A vertical Metal2 stub from y down or up to the net's track, with its via2.
-proc drop_m2 {x y net} {
-    global track_y track_x
-    rect metal2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $track_y($net)
-    via via2 $x $track_y($net) 0.4 0.4
-    lappend track_x($net) $x
-}
-
 # The same on Metal4, with its via3.
 proc drop_m4 {x y net {width 0.8}} {
     global track_y track_x

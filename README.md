@@ -78,16 +78,17 @@ the transistors' at the four corners. The lowest cut-off of the model sweep fell
 first with the power-down switches and with the benches' kit mirror in place of an ideal 10 uA
 reference source. Which of the two moved those points was not isolated.
 
-The core's own configuration, signoff/tia_core.toml, signs off its DRC, LVS and extraction and
-its feedback-capacitance row at the four corners, and catches the planted Rf2 layout slip in LVS.
-signoff/nislume.toml catches the four other planted slips: Cf2 in picofarads (bandwidth),
-Cint a tenth of its area (highest cut-off of the model sweep), a dwell counter that is never
-reloaded and a count cleared while ready is low, which loses the code at every power-down (both
-controller testbench). The crossing and mismatch runs outside CI are recorded in
-doc/crossings.rst.
+Each drawn block's own configuration (signoff/tia_core.toml, tia_loads.toml, cmfb.toml and
+servo.toml) signs off its DRC, LVS and extraction and its row at the four corners (section
+Layout). The core's catches the planted Rf2 layout slip in LVS, and the servo's catches Cint drawn
+with a tenth of its area in its integrator row. signoff/nislume.toml catches the three other
+planted slips: Cf2 in picofarads (bandwidth), a dwell counter that is never reloaded and a count
+cleared while ready is low, which loses the code at every power-down (both controller
+testbench). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst.
 
-Both configurations end SIGNOFF PASS. signoff/pending lists the one item still open: an
-operating point that converges without ngspice's transient start.
+Every configuration ends SIGNOFF PASS. signoff/pending lists the items still open: an operating
+point that converges without ngspice's transient start, and one sample of the mismatch run
+outside CI whose code steps inside the function record's first steady span (doc/crossings.rst).
 
 ## Ports
 
@@ -165,7 +166,9 @@ build/layout, and a KLayout step adds the EXTBlock layer that Magic leaves out o
 `make layout-png` draws the pictures in doc/ with layout/render_png.py. Each drawn block has a
 configuration of its own in signoff/ (kind analog) that runs the kit's KLayout DRC, Magic
 extraction with a netgen match against the schematic, and one row on the block alone. The
-receiver's configuration simulates all four as their extracted netlists, capacitance only.
+receiver's configuration simulates all four as their extracted netlists, capacitance only, with
+the fingers of each device merged back into one instance and the shorted dummies dropped
+(scripts/reduce_netlist.tcl), which keeps the whole-receiver runs within CI's time.
 Bias, window and offload are still schematics with estimated wire loads.
 
 | Block | Size (um) | Matching | DRC errors | LVS | Own row, limit | Figure at the four corners | Picture |
