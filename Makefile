@@ -5,9 +5,9 @@ OPENVAF ?= openvaf
 
 RTL := rtl/offload_ctrl.sv
 
-.PHONY: all rtl stimulus layout model test signoff check clean
+.PHONY: all rtl stimulus layout reduced model test signoff check clean
 
-all: rtl stimulus layout model
+all: rtl stimulus layout reduced model
 
 rtl: build/rtl/offload_ctrl.vvp
 
@@ -26,7 +26,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Each drawn block is one Magic script, layout/BLOCK.tcl, which sources layout/draw.tcl.
 LAYOUT_BLOCKS := tia_core tia_loads cmfb servo
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) $(LAYOUT_BLOCKS:%=build/reduced/%.spice)
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+reduced: $(LAYOUT_BLOCKS:%=build/reduced/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mkdir -p $(dir $@)

@@ -214,8 +214,9 @@ gnuplot (Debian's gnuplot-nox), which CI does not use.
                     # signs off every configuration in signoff/
     make test       # the tests of the project's own measurement scripts
 
-`make layout` builds the drawn blocks' GDS files under build/layout and `make layout-png` draws
-their pictures in doc/. `make model` compiles the behavioural model, `make flow` takes the controller through the
+`make layout` builds the drawn blocks' GDS files under build/layout, `make reduced` writes their
+extractions with merged fingers under build/reduced (through `signoff extract`), and
+`make layout-png` draws their pictures in doc/. `make model` compiles the behavioural model, `make flow` takes the controller through the
 flow into build/flow, and `make plots RUN=FOLDER` draws the datasheet's plots from the folder of a
 finished sign-off run (build/signoff/nislume by default). `make crossings` and `make mismatch` run the longer records outside CI (see
 doc/crossings.rst).
