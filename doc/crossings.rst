@@ -472,14 +472,18 @@ Mismatch on the drawn leaves:
      - fast_cold
    * - output offset, worst of 20 samples (mV)
      - at most 20
-     - from the CI run
+     - 5.65
      - 7.50
      - 6.90
    * - held codes with the residual inside the window, fewest
      - at least 1
-     - from the CI run
      - 1
      - 1
+     - 1
+
+The tt column comes from the offset row of the clean-clone CI run at commit 6bfc3e0, whose
+receiver configuration merges the fingers of each drawn device. The slow_hot and fast_cold
+columns come from the mismatch run, with every finger drawing its own mismatch.
 
 Low cut-off at 2 uA, 5 samples at tt: codes 2, 2, 2, 3 and 2 at the step and 0.443, 0.451, 0.421,
 0.436 and 0.447 MHz (row low_cutoff_mismatch, met). Function, 5 samples at tt: no wrong symbol

@@ -198,13 +198,18 @@ Layout of the loads, cmfb and servo
   capacitor, resistor segment and net stays as extracted. The receiver then holds 4, 15, 6 and
   23 MOS devices in tia_core, tia_loads, cmfb and servo, as the schematics do, where the
   extraction had 52, 79, 16 and 44. On the first 20 us of the slow_cold function run, a trial of
-  the same reduction took 46 s against 76 s with every finger, both on KLU. The ac bench at slow_hot gave the same
-  transimpedance (23.603 kOhm) and 0.5% more bandwidth (35.51 against 35.32 MHz). A merged
+  the same reduction took 46 s against 76 s with every finger, both on KLU. The ac bench at
+  slow_hot gave the same transimpedance (23.603 kOhm) and 0.5% more bandwidth (35.51 against
+  35.32 MHz). A merged
   device draws one mismatch value where its fingers drew one each. The threshold term scales
   with the total area either way, but the width term of each finger's edges is drawn once.
-- The same CI run lost dc_loop_phase_margin at tt, whose operating point stopped with "timestep
-  too small" in the default transient start. The rejection-loop and transimpedance-loop benches
-  now start as the ac bench does.
+- The first CI run with the drawn leaves lost dc_loop_phase_margin at tt, whose operating point
+  stopped with "timestep too small" in the default transient start. The rejection-loop and
+  transimpedance-loop benches now start as the ac bench does.
+- The next CI run failed the core's planted Rf2 fault, whose build is `make layout`. That target
+  also wrote the merged netlists, through `signoff extract`, which refuses a layout that does not
+  match, so the build failed before LVS could catch the fault. The merged netlists now have a
+  target of their own (`make reduced`), which the Cf2 fault's build names as well.
 
 - Once the servo was drawn, the planted Cint fault changed only the schematic, which no receiver
   run simulates any more, so it would have passed unseen (as the Cf2 fault would have once the
