@@ -8,10 +8,12 @@ through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 u
 4-bit controller, keep the sink's residual between 0.3 and 1.1 uA. The low cut-off therefore stays
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
-Every figure here comes from one sign-off run, `signoff run signoff/nislume.toml`, made by .ci/run
-on a clean clone of commit 6e1c0bd on 8 cores (the run we call the release run below). In that run
-the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2) is its netlist
-extracted from the layout, capacitance only, and every other block is its schematic with junction
+Every figure here comes from the clean-clone CI run at commit 6bfc3e0 on 8 cores (the run we call
+the release run below), and all but the drawn blocks' own rows come from its sign-off run of the
+receiver, `signoff run signoff/nislume.toml`. In that run four leaves are netlists extracted from
+their layouts: the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2), its
+loads (tia_loads), the cmfb and the servo. The extraction is capacitance only, and the fingers of
+each device are merged into one instance. Bias, window and offload are schematics with junction
 areas and estimated wire loads. Rows marked model come from the Verilog-A model with parameters
 from block simulations of the same run at the same corner. Noise is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -104,9 +106,9 @@ fast_cold (ff, 3.6 V, 0 C), each with the kit's resistor and capacitor corner th
 Performance
 -----------
 
-Source says where a figure comes from: core is the whole receiver with the extracted core and the
-other blocks as schematics, model is the behavioural model, RTL is the controller's RTL and
-routed is the controller after the kit's flow.
+The Source column says where a figure comes from. Drawn is the whole receiver with its four drawn
+leaves extracted and bias, window and offload as schematics, model is the behavioural model, RTL
+is the controller's RTL and routed is the controller after the kit's flow.
 
 .. list-table::
    :header-rows: 1
@@ -120,100 +122,100 @@ routed is the controller after the kit's flow.
      - Source
    * - transimpedance at 3 MHz (kOhm)
      - at least 17
-     - 21.43
-     - 19.29
+     - 21.40
+     - 19.26
      - fast_cold
-     - core
+     - drawn
    * - upper -3 dB frequency (MHz)
      - at least 10
-     - 35.2
-     - 31.7
+     - 39.5
+     - 35.5
      - slow_hot
-     - core
+     - drawn
    * - transimpedance loop phase margin (deg)
      - at least 45
-     - 78.3
-     - 76.9
+     - 76.4
+     - 75.0
      - slow_cold
-     - core
+     - drawn
    * - common-mode loop phase margin (deg)
      - at least 45
-     - 62.7
-     - 61.9
+     - 63.1
+     - 62.4
      - fast_cold
-     - core
+     - drawn
    * - rejection loop phase margin (deg)
      - at least 45
-     - 88.7
-     - 88.1
+     - 88.8
+     - 88.3
      - fast_cold
-     - core
+     - drawn
    * - input noise at 5 MHz, 5 uA offloaded (pA/rtHz, .noise estimate)
      - at most 4 (stretch 3)
      -
-     - 1.96
+     - 1.98
      - slow_hot
-     - core
+     - drawn
    * - low cut-off at 0.5, 2 and 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.403
-     - 0.327
+     - 0.386
+     - 0.314
      - slow_hot, 0.5 uA
-     - core
+     - drawn
    * - low cut-off at 0.5, 2 and 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
-     - 0.470
-     - 0.576
+     - 0.450
+     - 0.548
      - fast_cold, 2 uA
-     - core
+     - drawn
    * - low cut-off over the sweep 0.5 to 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.402
-     - 0.290
+     - 0.385
+     - 0.279
      - slow_hot
      - model
    * - low cut-off over the sweep 0.5 to 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
-     - 0.444
-     - 0.539
+     - 0.424
+     - 0.513
      - fast_cold
      - model
    * - model against transistors, low cut-off at 2 uA (%)
      - at most 20
-     - 5.8
-     - 6.4
+     - 5.9
+     - 6.5
      - fast_cold
-     - model and core
+     - model and drawn
    * - output offset at 5 uA, 20 mismatch samples (mV)
      - at most 20
      -
-     - 5.86
+     - 5.65
      - tt
-     - core
+     - drawn
    * - avdd current, photocurrent excluded (uA)
      - at most 320
-     - 275.2
+     - 274.9
      -
      - tt
-     - core
+     - drawn
    * - start-up from avdd at 90% (us)
      - at most 50
      - 5.9
      - 6.9
      - slow_hot
-     - core
+     - drawn
    * - 4-PPM errors at 4 Mb/s over a rising and a falling ambient
      - 0
      - 0
      - 0
      - every corner
-     - core
+     - drawn
    * - code undershoot after a fall from 4 to 1 uA
      - 0
      - 0
      - 0
      - every corner
-     - core
+     - drawn
    * - controller testbench failures
      - 0
      - 0
@@ -245,7 +247,7 @@ routed is the controller after the kit's flow.
      -
      - routed
 
-The 4-PPM eye at the decision points is 29.9 mV at tt and 23.9 mV at fast_cold, the smallest of the
+The 4-PPM eye at the decision points is 30.5 mV at tt and 24.7 mV at fast_cold, the smallest of the
 four corners. Both flow slacks are hold slacks. In the flow runs made while its script was
 written, the setup slack was 7.6 to 7.8 ns against the 1 us period.
 
@@ -263,7 +265,7 @@ about 20 ns. Once ready has fallen the other blocks go down: d1p and d1n, vctl a
 gate line are pulled to vss, and the dvdd inverters' gates are held at a rail. The ambient
 photocurrent then flows through Rf2 and Rf1 to vss, and both outputs sit near vss. The
 controller holds its code while ready is low, and the clock may stop. When en rises, the
-references recover in 2.5 to 4 us and the offload gate line in 9.6 to 12.6 us (short schematic
+references recover in 2.3 to 4 us and the offload gate line in 9.6 to 12.6 us (short schematic
 decks at tt and slow_cold run while designing, not kept), ready rises 7.8 to 9.3 us after en, and the controller takes
 no decision for a full dwell after that (18 to 22 us after en), by which time the offload gate
 line has settled. An en pulse that is too short to discharge the ready delay leaves every block
@@ -278,7 +280,7 @@ read on the output's mean over each four symbols, because data run throughout, s
 steps of 2 us. The last four rows come from the en-low start-up deck, which ramps avdd with en
 held low and raises en at 25 us.
 
-.. list-table:: Power-down and wake-up (release run, core)
+.. list-table:: Power-down and wake-up (release run, drawn leaves)
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
@@ -290,10 +292,10 @@ held low and raises en at 25 us.
      - fast_cold
    * - avdd current, en low after running (uA)
      - at most 1
-     - 0.013
-     - 0.074
-     - 0.0027
-     - 0.022
+     - 0.018
+     - 0.086
+     - 0.0043
+     - 0.028
    * - dvdd current, en low after running (uA)
      - at most 1
      - 0.0042
@@ -304,7 +306,7 @@ held low and raises en at 25 us.
      - at most 20
      - 4
      - 4
-     - 2
+     - 4
      - 4
    * - ready after en rises (us)
      -
@@ -326,20 +328,20 @@ held low and raises en at 25 us.
      - 0
    * - 4-PPM eye after the wake (mV)
      -
-     - 30.5
-     - 35.0
-     - 36.8
-     - 24.5
+     - 31.1
+     - 35.6
+     - 37.3
+     - 25.2
    * - avdd current, avdd ramped with en low (uA)
      - at most 1
-     - 0.00045
-     - 0.00013
-     - 0.00060
-     - 0.00098
+     - 0.00028
+     - 0.00016
+     - 0.00040
+     - 0.00044
    * - dvdd current, avdd ramped with en low (uA)
      - at most 1
      - 0.028
-     - 0.0079
+     - 0.0078
      - 0.011
      - 0.078
    * - ready while en is low
@@ -352,8 +354,91 @@ held low and raises en at 25 us.
      - at most 50
      - 8.5
      - 8.5
-     - 9.2
+     - 9.3
      - 7.8
+
+Layout
+------
+
+Four leaves are drawn: the transimpedance core (tia_core), its loads (tia_loads), the cmfb and the
+servo. Each has a sign-off configuration of its own that runs the kit's DRC, an LVS match against
+its schematic and one row on the extracted block alone at the four corners. The figures below
+come from those configurations in the release run. The pictures are drawn by
+layout/render_png.py through `make layout-png`.
+
+.. list-table:: Drawn blocks (release run)
+   :header-rows: 1
+   :widths: 12 14 8 8 26 12 8 8 8 8
+
+   * - Block
+     - Size (um)
+     - DRC errors
+     - LVS
+     - Own row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - tia_core
+     - 107.8 x 69.6
+     - 0
+     - match
+     - Cf2 with its wiring, worse side, at 10 MHz (fF)
+     - at most 50
+     - 40.0
+     - 43.9
+     - 43.9
+     - 36.1
+   * - tia_loads
+     - 50.8 x 51.6
+     - 0
+     - match
+     - tail current into the input pair (uA)
+     - at least 142.5
+     - 149.5
+     - 149.5
+     - 149.6
+     - 149.5
+   * - cmfb
+     - 73.5 x 65.7
+     - 0
+     - match
+     - avdd current with the outputs held at vocm (uA)
+     - 14.25 to 15.75
+     - 15.29
+     - 15.26
+     - 15.22
+     - 15.36
+   * - servo
+     - 62.2 x 70.9
+     - 0
+     - match
+     - integrator unity-gain frequency, gm_err/(2 pi Cint) (MHz)
+     - 2.35 to 9.4
+     - 5.14
+     - 4.68
+     - 4.33
+     - 6.03
+
+.. figure:: tia_core.png
+
+   tia_core. The input pair sits in ABBA and BAAB rows with dummies, the Rf segments are
+   interleaved and Cf is one common-centroid array.
+
+.. figure:: tia_loads.png
+
+   tia_loads. XM3P and XM3N are interdigitated about XM3R, the tail and its cascode are common
+   centroid, and every row ends in dummies.
+
+.. figure:: cmfb.png
+
+   cmfb. XMA, XMB and their tails are common centroid, and XRSP and XRSN are interleaved.
+
+.. figure:: servo.png
+
+   servo. XM1 and XM2 are common centroid, XRD1 and XRD2 are interleaved, and Rs is a
+   serpentine of 14 equal segments.
 
 Curves
 ------
@@ -363,33 +448,35 @@ run.
 
 .. figure:: plots/transimpedance.png
 
-   Differential transimpedance at 2 uA with the code held at 2, the value the controller settles
-   to, at the four corners (ac bench, core). The low roll-off is the servo's.
+   Differential transimpedance at 2 uA with the code held at 2 at the four corners (ac bench,
+   drawn leaves). At 2 uA the controller settles to code 2 at tt and fast_cold and to code 3 at
+   the slow corners. The low roll-off is the servo's.
 
 .. figure:: plots/cutoff.png
 
    Low cut-off against DC photocurrent over the model's sweep from 0.5 to 5 uA in 0.25 uA steps
    (model bench, up and back down at each corner), beside the model's variant of the reference
    design's plain loop at tt. The plain loop has a bare sink sized for 5 uA, no degeneration and
-   no offload, and its integrator is scaled to the same cut-off at 0.5 uA. It reaches 3.8 MHz at
-   5 uA (2.8 to 5.0 MHz over the corners).
+   no offload, and its integrator is scaled to the same cut-off at 0.5 uA. It reaches 3.6 MHz at
+   5 uA (2.7 to 4.6 MHz over the corners).
 
 .. figure:: plots/noise.png
 
    Input-referred noise current at slow_hot with ten offload steps (5 uA) on and 0.5 uA in the
-   sink, estimated from .noise with photodiode shot noise left out (noise bench, core). Below
-   1 MHz the servo takes signal away as well, so the input-referred figure rises.
+   sink, estimated from .noise with photodiode shot noise left out (noise bench, drawn leaves).
+   Below 1 MHz the servo takes signal away as well, so the input-referred figure rises.
 
 .. figure:: plots/acquisition.png
 
-   Acquisition of a 5 uA ambient step at 1 us at tt (cutoff bench, core). The controller steps
-   once every 10 us until the residual is inside its window at code 8, and the 0.1 uA test step
-   at 115 us, marked on the plot, gives the cut-off.
+   Acquisition of a 5 uA ambient step at 1 us at tt (cutoff bench, drawn leaves). The controller
+   steps once every 10 us until the residual is inside its window at code 8, and the 0.1 uA test
+   step at 115 us, marked on the plot, gives the cut-off.
 
 .. figure:: plots/wake.png
 
-   Power-down and wake-up at tt with 1.75 uA of ambient and 4-PPM data (start-up bench, core).
-   en is low from 80 to 110 us. The code stays at 3 throughout, and ready rises 8.5 us after en.
+   Power-down and wake-up at tt with 1.75 uA of ambient and 4-PPM data (start-up bench, drawn
+   leaves). en is low from 80 to 110 us. The code stays at 3 throughout, and ready rises 8.5 us
+   after en.
 
 Behavioural model
 -----------------
@@ -411,13 +498,13 @@ The model bench takes every parameter from block simulations at the corner. At t
    * - rt
      - 20.8 kOhm
      - c_int
-     - 164 fF
+     - 169 fF
    * - f_pole, q_pole
-     - 39.9 MHz, 0.69
+     - 38.7 MHz, 0.73
      - r_s
-     - 199 kOhm
+     - 201 kOhm
    * - gm_err
-     - 6.12 uS
+     - 6.08 uS
      - n_sink
      - 1.25
    * - i_unit
@@ -433,21 +520,21 @@ The model bench takes every parameter from block simulations at the corner. At t
      - Model (MHz)
      - Error
    * - tt
-     - 0.470
-     - 0.443
-     - 5.8%
-   * - slow_cold
-     - 0.367
-     - 0.350
-     - 4.5%
-   * - slow_hot
-     - 0.383
-     - 0.361
+     - 0.450
+     - 0.423
      - 5.9%
-   * - fast_cold
-     - 0.576
-     - 0.539
+   * - slow_cold
+     - 0.353
+     - 0.336
+     - 4.6%
+   * - slow_hot
+     - 0.318
+     - 0.298
      - 6.4%
+   * - fast_cold
+     - 0.548
+     - 0.513
+     - 6.5%
 
 Controller
 ----------
@@ -469,8 +556,8 @@ Limits of use
   code reaches 15 and holds at 9.5 uA, but nothing above 5 uA is signed off on transistors.
 - After a fall of the ambient the code steps down every 5 us while the sink is off, and the last
   step into the window takes one dwell. After a fall from 4 to 1 uA the code settled within 40 us
-  in every function run made, the mismatch samples included.
-- Only the core is drawn. Every other block is a schematic with estimated wire loads.
+  in every function run on the drawn leaves, the mismatch samples included.
+- Bias, window and offload are still schematics with estimated wire loads.
 - The operating points are reached through ngspice's transient start, not by Newton iteration
   alone (design notes).
 - The kept code assumes the same mean photocurrent, data included, before and after a

@@ -28,7 +28,7 @@ proc header {path title} {
 
 proc transimpedance {run output} {
     global corners
-    set script [header $output "Differential transimpedance at 2 uA with code 2 held, extracted core"]
+    set script [header $output "Differential transimpedance at 2 uA with code 2 held, drawn leaves"]
     append script "set key top left\nset logscale x\nset xlabel 'Frequency (MHz)'\nset ylabel 'Zt (kOhm)'\n"
     append script "set xrange \[0.01:200\]\nset yrange \[0:25\]\n"
     set curves {}

@@ -35,48 +35,49 @@ level.
 
 ## Results
 
-The input pair, the second stages and the feedback networks are drawn as one core cell
-(doc/tia_core.png, 107.8 by 69.6 um), which passes the kit's DRC and matches its schematic in
-LVS. Every figure below comes from the sign-off run `signoff run signoff/nislume.toml` of the
-clean-clone CI run at commit 6e1c0bd, with the core's extracted netlist (capacitance only) and
-every other block as its schematic. The corners are those of the specification: tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, 0 C), with the
-resistor and capacitor corners that go with each. signoff labels the transistor and model rows
-"met on the schematic" because blocks other than the core are not drawn. The datasheet
-(doc/datasheet.rst) gives the same figures with their curves.
+Four leaves are drawn: the transimpedance core (input pair, second stages and feedback networks),
+its loads, the cmfb and the servo (section Layout). Every figure below comes from the sign-off run
+`signoff run signoff/nislume.toml` of the clean-clone CI run at commit 6bfc3e0, with the four
+drawn leaves as their extracted netlists (capacitance only, the fingers of each device merged into
+one instance) and bias, window and offload as schematics. The corners are those of the
+specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and
+fast_cold (ff, 3.6 V, 0 C), with the resistor and capacitor corners that go with each. signoff
+labels the transistor and model rows "met on the schematic" because bias, window, offload and the
+kit buffers are simulated from their SPICE netlists. The datasheet (doc/datasheet.rst) gives the
+same figures with their curves.
 
 | Row | Limit | tt | Worst | At | Source |
 |---|---|---|---|---|---|
-| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | core |
-| upper -3 dB frequency (MHz) | at least 10 | 35.2 | 31.7 | slow_hot | core |
-| transimpedance loop phase margin (deg) | at least 45 | 78.3 | 76.9 | slow_cold | core |
-| common-mode loop phase margin (deg) | at least 45 | 62.7 | 61.9 | fast_cold | core |
-| rejection loop phase margin (deg) | at least 45 | 88.7 | 88.1 | fast_cold | core |
-| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.96 | slow_hot | core |
-| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.40 | 0.327 | slow_hot | core |
-| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.47 | 0.576 | fast_cold | core |
-| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.402 | 0.290 | slow_hot | model |
-| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.444 | 0.539 | fast_cold | model |
-| model against transistors at 2 uA (%) | at most 20 | 5.8 | 6.4 | fast_cold | model, core |
-| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.9 | | tt | core |
-| avdd current (uA) | at most 320 | 275 | | tt | core |
-| start-up after avdd at 90% (us) | at most 50 | 5.9 | 6.9 | slow_hot | core |
-| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | core |
-| 4-PPM eye (mV) | | 29.9 | 23.9 | fast_cold | core |
-| code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | core |
+| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | drawn |
+| upper -3 dB frequency (MHz) | at least 10 | 39.5 | 35.5 | slow_hot | drawn |
+| transimpedance loop phase margin (deg) | at least 45 | 76.4 | 75.0 | slow_cold | drawn |
+| common-mode loop phase margin (deg) | at least 45 | 63.1 | 62.4 | fast_cold | drawn |
+| rejection loop phase margin (deg) | at least 45 | 88.8 | 88.3 | fast_cold | drawn |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.98 | slow_hot | drawn |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.39 | 0.314 | slow_hot | drawn |
+| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.45 | 0.548 | fast_cold | drawn |
+| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.385 | 0.279 | slow_hot | model |
+| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.424 | 0.513 | fast_cold | model |
+| model against transistors at 2 uA (%) | at most 20 | 5.9 | 6.5 | fast_cold | model, drawn |
+| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.6 | | tt | drawn |
+| avdd current (uA) | at most 320 | 275 | | tt | drawn |
+| start-up after avdd at 90% (us) | at most 50 | 5.9 | 6.9 | slow_hot | drawn |
+| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn |
+| 4-PPM eye (mV) | | 30.5 | 24.7 | fast_cold | drawn |
+| code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn |
 | controller testbench failures | 0 | 0 | | | RTL, model |
 | unknown outputs after reset | 0 | 0 | | | RTL |
 | slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.44, 0.15 | | | routed |
 | routing violations and DRC errors | 0 | 0 | | | routed |
 
-Core is the whole receiver with the extracted core, model the behavioural model with parameters
-from this corner's block simulations, RTL the controller in Icarus or through d_cosim, and routed
-the controller after the kit's OpenROAD flow. The model's low cut-off at 2 uA is 4.5 to 6.4% below
-the transistors' at the four corners. The lowest cut-off of the model sweep fell from 0.327 to
-0.290 MHz at slow_hot in this run. Its lowest points (3.25 to 4.25 uA) now settle at residuals of
-0.30 to 0.32 uA, the window's lower edge, where the degenerated sink is weakest. The run is the
-first with the power-down switches and with the benches' kit mirror in place of an ideal 10 uA
-reference source. Which of the two moved those points was not isolated.
+Drawn is the whole receiver with the four drawn leaves extracted and bias, window and offload as
+schematics, model the behavioural model with parameters from this corner's block simulations, RTL
+the controller in Icarus or through d_cosim, and routed the controller after the kit's OpenROAD
+flow. The model's low cut-off at 2 uA is 4.6 to 6.5% below the transistors' at the four corners.
+Against the run with the core alone drawn (commit 6e1c0bd), every point of the model sweep settles
+at the same code and residual and lies 4 to 5% lower, so the sweep's lowest cut-off fell from
+0.290 to 0.279 MHz at slow_hot. Its lowest points (3.25 to 4.25 uA, on the way down) settle at
+residuals of 0.30 to 0.32 uA, the window's lower edge, where the degenerated sink is weakest.
 
 Each drawn block's own configuration (signoff/tia_core.toml, tia_loads.toml, cmfb.toml and
 servo.toml) signs off its DRC, LVS and extraction and its row at the four corners (section
@@ -99,7 +100,7 @@ outside CI whose code steps inside the function record's first steady span (doc/
 | vss | ground | | one ground for both supplies |
 | inp | input | avdd | photodiode anode, photocurrent flows into the pin |
 | inn | input | avdd | matched 5 pF dummy |
-| outp, outn | output | avdd | differential output at one second-stage vgs (0.65 to 0.81 V), 0.25 pF load each |
+| outp, outn | output | avdd | differential output at one second-stage vgs (0.68 to 0.81 V at the four corners), 0.25 pF load each |
 | ibias | input | avdd | 10 uA reference sunk by the bench |
 | en | input | dvdd | high runs the receiver, low powers it down; reads low when dvdd is absent |
 | clk | input | dvdd | 1 MHz controller clock, may stop while en is low |
@@ -123,7 +124,7 @@ so the receiver wakes without a new acquisition.
 |---|---|
 | 0 | the level converter releases the references, the blocks start to recover |
 | 2.3 to 4 us | vbp, vbpc and the output common mode back within 2 mV, 2 mV and 10 mV |
-| 2 to 4 us | differential output within 3 mV of its final value (mean over four symbols) |
+| 4 us | differential output within 3 mV of its final value (mean over four symbols) |
 | 7.8 to 9.3 us | ready rises (the ready delay restarts from zero at every wake) |
 | 9.6 to 12.6 us | offload gate line within 0.5% (about 5 pF of line) |
 | 18 to 22 us | first decision of the controller, clamp steps included (ready, two synchroniser clocks, a full dwell, one clock to register) |
@@ -142,17 +143,17 @@ and draw nothing, so the dvdd figures hold only the kit buffers and our level co
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| avdd current, en low after running (uA) | at most 1 | 0.013 | 0.074 | 0.0027 | 0.022 |
+| avdd current, en low after running (uA) | at most 1 | 0.018 | 0.086 | 0.0043 | 0.028 |
 | dvdd current, en low after running (uA) | at most 1 | 0.0042 | 0.0015 | 0.0022 | 0.015 |
-| wake-up, output within 3 mV (us) | at most 20 | 4 | 4 | 2 | 4 |
+| wake-up, output within 3 mV (us) | at most 20 | 4 | 4 | 4 | 4 |
 | ready after en rises (us) | | 8.5 | 8.5 | 9.3 | 7.8 |
 | code moves from en falling | 0 | 0 | 0 | 0 | 0 |
 | 4-PPM errors from 20 us after en rises | 0 | 0 | 0 | 0 | 0 |
-| 4-PPM eye after the wake (mV) | | 30.5 | 35.0 | 36.8 | 24.5 |
-| avdd current, avdd ramped with en low (uA) | at most 1 | 0.00045 | 0.00013 | 0.00060 | 0.00098 |
-| dvdd current, avdd ramped with en low (uA) | at most 1 | 0.028 | 0.0079 | 0.011 | 0.078 |
+| 4-PPM eye after the wake (mV) | | 31.1 | 35.6 | 37.3 | 25.2 |
+| avdd current, avdd ramped with en low (uA) | at most 1 | 0.00028 | 0.00016 | 0.00040 | 0.00044 |
+| dvdd current, avdd ramped with en low (uA) | at most 1 | 0.028 | 0.0078 | 0.011 | 0.078 |
 | ready while en is low | 0 | 0 | 0 | 0 | 0 |
-| ready after en rises, from the en-low ramp (us) | at most 50 | 8.5 | 8.5 | 9.2 | 7.8 |
+| ready after en rises, from the en-low ramp (us) | at most 50 | 8.5 | 8.5 | 9.3 | 7.8 |
 
 The wake-up time is read on the output's mean over each four symbols, so it comes in steps of
 2 us.
@@ -178,7 +179,9 @@ Bias, window and offload are still schematics with estimated wire loads.
 | cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | 15.22 to 15.36 uA | doc/cmfb.png |
 | servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 4.33 to 6.03 MHz | doc/servo.png |
 
-The block rows come from the limits the plan sets for each block: the 50 fF that the bandwidth
+The sizes, DRC and LVS results and row figures come from the blocks' configurations in the
+clean-clone CI run at commit 6bfc3e0, on Magic's extraction of each block alone. The block rows
+come from the limits the plan sets for each block: the 50 fF that the bandwidth
 budget allows Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb
 (within 5%), and the integrator's gm_err/(2 pi Cint), which the stretch window of the low
 cut-off bounds to 2.35 to 9.4 MHz through Rt/(n Rs) near 0.085.
@@ -231,13 +234,16 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The configurations in signoff/ run side by side. A clean-clone run of .ci/run at commit 6e1c0bd
-on this machine (8 cores) took 22.7 minutes of wall time and 134 CPU minutes (user and system),
-against our bounds of 30 minutes on 8 cores and 200 CPU minutes, with three layout jobs sharing
-the machine for its last 15 minutes. The rows took 1,076 s and the faults 279 s after them. An
-earlier run of the same circuits and benches with nothing else running took 20.9 minutes and
-123 CPU minutes. The locked limits list the function and start-up rows first, so those
-eight runs start together. The function and cut-off benches skip gmin and source stepping,
-whose pivot order had made the slow_cold function run 1.8 times as costly as the others, and the
-start-up bench runs on KLU for the same reason. The same machine has run the same work up to 1.7
-times slower.
+The receiver's configuration starts first, and the four drawn blocks' own configurations follow
+one after another beside it at a lower priority. A clean-clone run of .ci/run at commit 6bfc3e0
+on this machine (8 cores), with nothing else running, took 22.3 minutes of wall time and 142 CPU
+minutes (user and system), against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The
+receiver's rows took 1,233 s and its faults 73 s after them. With the core alone drawn, the run
+at commit 6e1c0bd took 22.7 minutes and 134 CPU minutes (rows 1,076 s, faults 279 s), with other
+jobs on the machine for its last 15 minutes. The Cint fault now runs on the servo's own row,
+which cut the faults' time. The drawn leaves made each whole-receiver run costlier: with every
+finger extracted as a device of its own, CI took 30.9 minutes and 210 CPU minutes. The
+receiver's configuration therefore simulates the extractions with each device's fingers merged
+(design notes), and the long transient benches run on KLU. The locked limits list the function
+and start-up rows first, so those eight runs start together. The same machine has run the same
+work up to 1.7 times slower.
