@@ -22,8 +22,8 @@ Ecm vcm 0 ocm 0 1
 Cin inp 0 5.5p
 XRIN inp sense 0 rppd w=2u l=19u b=0
 Vsense sense vcm 0
-Eoutp drivep 0 vol='v(vcm) + 0.5*k*(v(inp)-v(vcm))'
-Eoutn driven 0 vol='v(vcm) - 0.5*k*(v(inp)-v(vcm))'
+Eoutp drivep 0 vol='v(vcm) + 0.5*k*(v(held)-v(vcm))'
+Eoutn driven 0 vol='v(vcm) - 0.5*k*(v(held)-v(vcm))'
 
 * DIFFERENTIAL DRIVE
 Vacp outp drivep dc 0 ac 0.5 0
@@ -34,10 +34,11 @@ Iph 0 inp {ires}
 
 * DEVICE UNDER TEST
 * The loop closes at DC through Lhold, which sets the operating point, and is open in .ac,
-* where Chold holds the sink gate. vctl then carries only the block's own capacitance.
-Xdut outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
-Lhold vctl vsink 1e6
-Chold vsink 0 1
+* where Chold holds the stand-in's input. vctl drives the sink gate, as in the receiver, so it
+* carries the sink's gate capacitance with the block's own.
+Xdut outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
+Lhold inp held 1e6
+Chold held 0 1
 Cclamp clamp 0 5f
 
 .control

@@ -416,10 +416,10 @@ layout/render_png.py through `make layout-png`.
      - match
      - integrator unity-gain frequency, gm_err/(2 pi Cint) (MHz)
      - 2.35 to 9.4
-     - 5.14
-     - 4.68
-     - 4.33
-     - 6.03
+     - 4.70
+     - 4.31
+     - 3.98
+     - 5.47
 
 .. figure:: tia_core.png
 

@@ -216,8 +216,14 @@ Layout of the loads, cmfb and servo
   core was drawn). The patch now draws XCI with a tenth of its area in layout/servo.tcl as well,
   and LVS still matches. It runs against the servo's integrator row, a bench of seconds, rather
   than the model sweep, which costs four model runs (about 13 CPU minutes with the drawn leaves).
-  The integrator row reads 14.8 to 19.5 MHz with the fault against its 9.4 MHz limit, and a model
+  The integrator row reads 10.4 to 13.1 MHz with the fault against its 9.4 MHz limit, and a model
   run at tt with the fault read 1.61 MHz against the sweep's 1 MHz limit.
+
+- The servo's integrator bench first held the sink gate on a 1 F capacitor and closed the DC
+  loop through an inductor from vctl, so vctl lacked the sink's gate capacitance that it carries
+  in the receiver, and the row read 4.33 to 6.03 MHz. The sink gate now sits on vctl as in the
+  receiver, and the loop is opened at the transimpedance stand-in's input instead. The row reads
+  3.98 to 5.47 MHz.
 
 Whole receiver
 --------------

@@ -177,7 +177,7 @@ Bias, window and offload are still schematics with estimated wire loads.
 | tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | 36.1 to 43.9 fF | doc/tia_core.png |
 | tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | 149.5 to 149.6 uA | doc/tia_loads.png |
 | cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | 15.22 to 15.36 uA | doc/cmfb.png |
-| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 4.33 to 6.03 MHz | doc/servo.png |
+| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 3.98 to 5.47 MHz | doc/servo.png |
 
 The sizes, DRC and LVS results and row figures come from the blocks' configurations in the
 clean-clone CI run at commit 6bfc3e0, on Magic's extraction of each block alone. The block rows
