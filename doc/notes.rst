@@ -214,10 +214,11 @@ Layout of the loads, cmfb and servo
 - Once the servo was drawn, the planted Cint fault changed only the schematic, which no receiver
   run simulates any more, so it would have passed unseen (as the Cf2 fault would have once the
   core was drawn). The patch now draws XCI with a tenth of its area in layout/servo.tcl as well,
-  and LVS still matches. It runs against the servo's integrator row, a bench of seconds, rather
-  than the model sweep, which costs four model runs (about 13 CPU minutes with the drawn leaves).
-  The integrator row reads 10.4 to 13.1 MHz with the fault against its 9.4 MHz limit, and a model
-  run at tt with the fault read 1.61 MHz against the sweep's 1 MHz limit.
+  and LVS still matches. It runs against the servo's integrator row, a bench of seconds, which
+  reads 10.4 to 13.1 MHz with the fault against its 9.4 MHz limit. For one CI run it ran there
+  alone, which saved four model runs, but the specification asks for a circuit fault that moves a
+  figure of the model, so the receiver's configuration runs it against the model sweep's highest
+  cut-off again. A model run at tt with the fault read 1.61 MHz against the sweep's 1 MHz limit.
 
 - The servo's integrator bench first held the sink gate on a 1 F capacitor and closed the DC
   loop through an inductor from vctl, so vctl lacked the sink's gate capacitance that it carries

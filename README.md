@@ -82,10 +82,10 @@ residuals of 0.30 to 0.32 uA, the window's lower edge, where the degenerated sin
 Each drawn block's own configuration (signoff/tia_core.toml, tia_loads.toml, cmfb.toml and
 servo.toml) signs off its DRC, LVS and extraction and its row at the four corners (section
 Layout). The core's catches the planted Rf2 layout slip in LVS, and the servo's catches Cint drawn
-with a tenth of its area in its integrator row. signoff/nislume.toml catches the three other
-planted slips: Cf2 in picofarads (bandwidth), a dwell counter that is never reloaded and a count
-cleared while ready is low, which loses the code at every power-down (both controller
-testbench). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst.
+with a tenth of its area in its integrator row. signoff/nislume.toml catches the same Cint slip
+in the highest cut-off of the model sweep, and three other planted slips: Cf2 in picofarads
+(bandwidth), a dwell counter that is never reloaded and a count cleared while ready is low,
+which loses the code at every power-down (both controller testbench). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst.
 
 Every configuration ends SIGNOFF PASS. signoff/pending lists the items still open: an operating
 point that converges without ngspice's transient start, and one sample of the mismatch run
