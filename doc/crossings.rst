@@ -481,7 +481,7 @@ Mismatch on the drawn leaves:
      - 1
      - 1
 
-The tt column comes from the offset row of the clean-clone CI run at commit 6bfc3e0, whose
+The tt column comes from the offset row of the clean-clone CI run at commit 9611872, whose
 receiver configuration merges the fingers of each drawn device. The slow_hot and fast_cold
 columns come from the mismatch run, with every finger drawing its own mismatch.
 

@@ -8,7 +8,7 @@ through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 u
 4-bit controller, keep the sink's residual between 0.3 and 1.1 uA. The low cut-off therefore stays
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
-Every figure here comes from the clean-clone CI run at commit 6bfc3e0 on 8 cores (the run we call
+Every figure here comes from the clean-clone CI run at commit 9611872 on 8 cores (the run we call
 the release run below), and all but the drawn blocks' own rows come from its sign-off run of the
 receiver, `signoff run signoff/nislume.toml`. In that run four leaves are netlists extracted from
 their layouts: the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2), its

@@ -37,7 +37,7 @@ level.
 
 Four leaves are drawn: the transimpedance core (input pair, second stages and feedback networks),
 its loads, the cmfb and the servo (section Layout). Every figure below comes from the sign-off run
-`signoff run signoff/nislume.toml` of the clean-clone CI run at commit 6bfc3e0, with the four
+`signoff run signoff/nislume.toml` of the clean-clone CI run at commit 9611872, with the four
 drawn leaves as their extracted netlists (capacitance only, the fingers of each device merged into
 one instance) and bias, window and offload as schematics. The corners are those of the
 specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and
@@ -180,7 +180,7 @@ Bias, window and offload are still schematics with estimated wire loads.
 | servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 3.98 to 5.47 MHz | doc/servo.png |
 
 The sizes, DRC and LVS results and row figures come from the blocks' configurations in the
-clean-clone CI run at commit 6bfc3e0, on Magic's extraction of each block alone. The block rows
+clean-clone CI run at commit 9611872, on Magic's extraction of each block alone. The block rows
 come from the limits the plan sets for each block: the 50 fF that the bandwidth
 budget allows Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb
 (within 5%), and the integrator's gm_err/(2 pi Cint), which the stretch window of the low
@@ -235,13 +235,13 @@ row of the specification at its corners. Only a run whose last line is SIGNOFF P
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 The receiver's configuration starts first, and the four drawn blocks' own configurations follow
-one after another beside it at a lower priority. A clean-clone run of .ci/run at commit 6bfc3e0
-on this machine (8 cores), with nothing else running, took 22.3 minutes of wall time and 142 CPU
-minutes (user and system), against our bounds of 30 minutes on 8 cores and 200 CPU minutes. The
-receiver's rows took 1,233 s and its faults 73 s after them. With the core alone drawn, the run
-at commit 6e1c0bd took 22.7 minutes and 134 CPU minutes (rows 1,076 s, faults 279 s), with other
-jobs on the machine for its last 15 minutes. The Cint fault now runs on the servo's own row,
-which cut the faults' time. The drawn leaves made each whole-receiver run costlier: with every
+one after another beside it at a lower priority. A clean-clone run of .ci/run at commit 9611872
+on this machine (8 cores) took 24.7 minutes of wall time and 147 CPU minutes (user and system),
+against our bounds of 30 minutes on 8 cores and 200 CPU minutes, with only a minute of test runs
+beside it at its start. The receiver's rows took 1,175 s and its faults 282 s after them, most of
+that the Cint fault's four model runs. With the core alone drawn, the run at commit 6e1c0bd took
+22.7 minutes and 134 CPU minutes (rows 1,076 s, faults 279 s), with other jobs on the machine for
+its last 15 minutes. The drawn leaves made each whole-receiver run costlier: with every
 finger extracted as a device of its own, CI took 30.9 minutes and 210 CPU minutes. The
 receiver's configuration therefore simulates the extractions with each device's fingers merged
 (design notes), and the long transient benches run on KLU. The locked limits list the function
