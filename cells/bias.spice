@@ -31,7 +31,7 @@ XMvpc vocm vbpc vp1 avdd sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u
 XMvn vocm vocm vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; M5 replica, l as M5
 
 * WINDOW LIMITS
-* Ten 0.1 uA fingers on the diode, three and eleven on the outputs, so the 0.3 and 1.1 uA ratios
+* Ten 0.1 uA fingers on the diode, three and thirteen on the outputs, so the 0.3 and 1.3 uA ratios
 * do not depend on narrow-width effects.
 XMwnc wd ncas wn1 vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; cascode, removes 4% of channel-length error
 XMwn wn1 nref vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; 1 uA
@@ -39,7 +39,7 @@ XMwd wd wd avdd avdd sg13_hv_pmos w=10u l=4u ng=10 ad=1.7p as=2.04p pd=13.4u ps=
 XMlo lo1 wd avdd avdd sg13_hv_pmos w=3u l=4u ng=3 ad=0.68p as=0.68p pd=5.36u ps=5.36u  ; 0.3 uA
 XMloc vlo vbpc lo1 avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; brings XMlo near the diode's vsd
 XRlo vlo vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
-XMhi hi1 wd avdd avdd sg13_hv_pmos w=11u l=4u ng=11 ad=1.87p as=2.04p pd=14.74u ps=16.08u  ; 1.1 uA
+XMhi hi1 wd avdd avdd sg13_hv_pmos w=13u l=4u ng=13 ad=2.21p as=2.38p pd=17.42u ps=18.76u  ; 1.3 uA, keeps the data's filtered ripple on a 1 uA residual over 3 sigma below the trip point
 XMhic vhi vbpc hi1 avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMloc
 XRhi vhi vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
 
