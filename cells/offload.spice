@@ -21,7 +21,6 @@ XMrs4 r4 avdd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u 
 * near 1.4 mV, and the modest resistor lets it recover in about 1 us, well inside a dwell.
 XRf g0 g vss rhigh w=0.5e-6 l=77e-6 b=0              ; 250k, carries no DC
 XCf g vss cap_cmim w=52e-6 l=52e-6                    ; 4 pF
-CwLine g vss 30f
 
 * POWER-DOWN
 * The line is emptied while the thermometer lines keep the code. The units carry the code's

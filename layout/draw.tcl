@@ -67,3 +67,16 @@ proc drop_m2 {x y net} {
     via via2 $x $track_y($net) 0.4 0.4
     lappend track_x($net) $x
 }
+
+# As place, with the device turned a quarter clockwise, so that its gate runs north to south.
+proc place_turned {device name cx cy parameters} {
+    place $device $name 0 0 $parameters
+    select cell $name
+    clockwise 90
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [snap [expr {$cx - ($x1 + $x2) / 2.0}]]
+    set dy [snap [expr {$cy - ($y1 + $y2) / 2.0}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select clear
+}
