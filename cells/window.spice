@@ -1,7 +1,7 @@
 .subckt window vres vlo vhi up dn vbp pd avdd dvdd vss
 
 * RESIDUAL FILTER
-XRF vres filt vss rhigh w=0.5u l=617u b=0    ; 2 Meg, with 1 pF near 2 us
+XRF vres filt vss rhigh w=0.5u l=284.4u b=0    ; 0.84 Meg at tt, so tau with Rs stays under the 2.04 us that 2% settling in the 8 us dwell allows (1.93 us at slow_cold, extracted)
 XCF filt vss cap_cmim w=25.8u l=25.8u    ; 1 pF
 
 * UP COMPARATOR
@@ -39,6 +39,4 @@ XMD2N dn dnb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.
 XMUZ uptwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; smallest, only holds an idle node
 XMDZ dntwo pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; as XMUZ
 
-* WIRE LOADS
-Cwfilt filt vss 10f
 .ends

@@ -67,3 +67,80 @@ proc drop_m2 {x y net} {
     via via2 $x $track_y($net) 0.4 0.4
     lappend track_x($net) $x
 }
+
+# SINGLE DEVICES
+# A kit FET with its geometry kept in the array fets. In the kit's sg13_hv generator the
+# strips lie at the finger pitch (l + 0.38) about the centre, the gate bars 0.22 um beyond
+# the channel, and the guard ring's inner Metal1 edge 0.43 um beyond the last strip and
+# 0.51 um beyond the channel end. The ring is 0.16 um wide.
+proc fet {kind name cx cy w l nf {guard 1}} {
+    global fets
+    place sg13_hv_$kind $name $cx $cy [list w $w l $l nf $nf guard $guard conn_gates 1 \
+        viasrc 0 viadrn 0]
+    set pitch [expr {$l + 0.38}]
+    set fets($name) [dict create cx $cx cy $cy w $w l $l nf $nf pitch $pitch \
+        ring_x [expr {$nf * $pitch / 2.0 + 0.43}] ring_y [expr {$w / 2.0 + 0.51}]]
+}
+
+proc fet_get {name key} {
+    global fets
+    return [dict get $fets($name) $key]
+}
+
+proc fet_strip {name k} {
+    set nf [fet_get $name nf]
+    return [expr {[fet_get $name cx] + ($k - $nf / 2.0) * [fet_get $name pitch]}]
+}
+
+proc fet_gate_y {name side} {
+    return [expr {[fet_get $name cy] + $side * ([fet_get $name w] / 2.0 + 0.22)}]
+}
+
+# A ringless device's strip led out sideways to a Metal1 pad, with its via unless the pad
+# is joined on Metal1. Returns the pad's centre.
+proc fet_side_pad {name k {with_via 1}} {
+    set side [expr {$k == 0 ? -1 : 1}]
+    set x [fet_strip $name $k]
+    set cy [fet_get $name cy]
+    set half [expr {[fet_get $name w] / 2.0 - 0.07}]
+    rect metal1 [expr {$x + $side * 0.08}] [expr {$cy - $half}] [expr {$x + $side * 0.36}] [expr {$cy + $half}]
+    rect metal1 [expr {$x + $side * 0.31}] [expr {$cy - 0.2}] [expr {$x + $side * 0.91}] [expr {$cy + 0.2}]
+    set via_x [expr {$x + $side * 0.61}]
+    if {$with_via} {
+        via via1 $via_x $cy 0.2 0.2 0.1
+    }
+    return $via_x
+}
+
+proc fet_strip_via {name k y {height 0.6}} {
+    via via1 [fet_strip $name $k] $y 0.2 $height 0.03
+}
+
+# Metal1 from an outer strip to the ring beside it, for a source on the body.
+proc fet_ring_tie {name k} {
+    set x [fet_strip $name $k]
+    set side [expr {$k == 0 ? -1 : 1}]
+    set half [expr {[fet_get $name w] / 2.0 - 0.07}]
+    set cy [fet_get $name cy]
+    set ring [expr {[fet_get $name cx] + $side * ([fet_get $name ring_x] + 0.16)}]
+    rect metal1 [expr {$x - $side * 0.13}] [expr {$cy - $half}] $ring [expr {$cy + $half}]
+}
+
+# Via1 on the ring's left or right side at y, with Metal1 grown outwards to hold it.
+# Returns the via's x.
+proc fet_ring_via {name side y} {
+    set inner [expr {[fet_get $name cx] + $side * [fet_get $name ring_x]}]
+    set outer [expr {$inner + $side * 0.5}]
+    rect metal1 $inner [expr {$y - 0.25}] $outer [expr {$y + 0.25}]
+    set x [expr {$inner + $side * 0.3}]
+    via via1 $x $y 0.2 0.3 0.05
+    return $x
+}
+
+proc hwire {layer x1 x2 y {width 0.4}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
