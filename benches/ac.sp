@@ -24,8 +24,8 @@ let out_diff_mv = (v(outp) - v(outn)) * 1000
 * Rf1 current from its nominal 22 kOhm, within the 10% of the rppd corner. An rppd replica held
 * at 1 V for the exact value made the fast_cold operating point fail.
 let rf1_ohm = 22e3
-let rf1_p_ua = (v(outp) - v(xanalog.xtia.d1p)) / rf1_ohm * 1e6
-let rf1_n_ua = (v(outn) - v(xanalog.xtia.d1n)) / rf1_ohm * 1e6
+let rf1_p_ua = (v(outp) - v(xanalog.d1p)) / rf1_ohm * 1e6
+let rf1_n_ua = (v(outn) - v(xanalog.d1n)) / rf1_ohm * 1e6
 echo "out_cm_v = $&out_cm_v"
 echo "out_diff_mv = $&out_diff_mv"
 echo "rf1_p_ua = $&rf1_p_ua"

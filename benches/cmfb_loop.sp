@@ -10,12 +10,13 @@ nislume output common-mode loop, broken at the cmfb output
 Iph vpd inp dc 2u
 
 Xbias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd 0 bias
-Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd 0 tia
+Xcore inp inn outp outn outp outn d1p d1n tail 0 tia_core
+Xloads outp outn d1p d1n tail vcmfb vbp vbpc pd avdd 0 tia_loads
 Xcmfb outp outn vocm vcmfb_out vbp avdd 0 cmfb
-Xservo outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
+Xservo outp outn vctl vctl inp inn vres clamp vbp pd avdd dvdd 0 servo
 Xwindow vres vlo vhi up dn vbp pd avdd dvdd 0 window
 Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd 0 offload
-Xroutes inp inn vcmfb_out vres clamp up dn vbp vbpc vocm vlo vhi ready pd 0 routes
+Xroutes inp inn outp outn d1p d1n tail vcmfb_out vres clamp up dn vbp vbpc vocm vlo vhi ready pd 0 routes
 
 * INJECTION
 Vinj vcmfb vcmfb_out dc 0 ac 1

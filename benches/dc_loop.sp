@@ -1,6 +1,6 @@
 nislume rejection loop, broken between the integrator and the sink gate
 * Code 2 (1 uA offloaded) is held, and the photocurrent puts the residual at ilo (0.3 uA) and
-* then at ihi (1.1 uA).
+* then at ihi (1.3 uA).
 .param code=2
 .include cells/nislume.spice
 .include benches/include/supplies.inc
@@ -11,12 +11,13 @@ nislume rejection loop, broken between the integrator and the sink gate
 Iph vpd inp dc 1.3u
 
 Xbias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd 0 bias
-Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd 0 tia
+Xcore inp inn outp outn outp outn d1p d1n tail 0 tia_core
+Xloads outp outn d1p d1n tail vcmfb vbp vbpc pd avdd 0 tia_loads
 Xcmfb outp outn vocm vcmfb vbp avdd 0 cmfb
-Xservo outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
+Xservo outp outn vctl vsink inp inn vres clamp vbp pd avdd dvdd 0 servo
 Xwindow vres vlo vhi up dn vbp pd avdd dvdd 0 window
 Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd 0 offload
-Xroutes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd 0 routes
+Xroutes inp inn outp outn d1p d1n tail vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd 0 routes
 
 * INJECTION
 Vinj vsink vctl dc 0 ac 1
@@ -46,7 +47,7 @@ let tii = imag(ti)
 wrdata dc_loop_lo.dat tvr tvi tir tii
 
 * residual at ihi
-alter iph dc=2.1u
+alter iph dc=2.3u
 alter @vinj[acmag]=1
 alter @iinj[acmag]=0
 op

@@ -4,20 +4,29 @@
 .subckt nislume_analog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd vss
 Xbias ibias en vbp vbpc vocm vlo vhi ready pd avdd dvdd vss bias
-Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd vss tia
+Xcore inp inn outp outn outp outn d1p d1n tail vss tia_core
+Xloads outp outn d1p d1n tail vcmfb vbp vbpc pd avdd vss tia_loads
 Xcmfb outp outn vocm vcmfb vbp avdd vss cmfb
-Xservo outp outn vctl vctl inp vres clamp vbp pd avdd dvdd vss servo
+Xservo outp outn vctl vctl inp inn vres clamp vbp pd avdd dvdd vss servo
 Xwindow vres vlo vhi up dn vbp pd avdd dvdd vss window
 Xoffload inp inn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbp pd avdd vss offload
-Xroutes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd vss routes
+Xroutes inp inn outp outn d1p d1n tail vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd vss
++ routes
 .ends nislume_analog
 
 * ROUTES BETWEEN BLOCKS
-* Estimated loads of the wires that join the leaves. The top level is not drawn, so they stay
-* here whichever leaves are drawn; a drawn leaf loses only the estimates of its own wiring.
-.subckt routes inp inn vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready pd vss
-Cwinp inp vss 30f        ; to the servo's sink (10f) and the offload array (20f)
-Cwinn inn vss 20f        ; to the offload's dummy array
+* Estimated loads of the wires that join the leaves, which the top level does not draw yet.
+* inp and inn reach the same three blocks by routes of the same length, so their estimates are
+* equal.
+.subckt routes inp inn outp outn d1p d1n tail vcmfb vres clamp up dn vbp vbpc vocm vlo vhi ready
++ pd vss
+Cwinp inp vss 50f        ; pins to the core (20f), the servo's sink (10f) and the offload array (20f)
+Cwinn inn vss 50f        ; pins to the core, the sink's copy and the offload's dummies, as inp
+Cwoutp outp vss 15f      ; core to the pins, the loads, cmfb and the servo
+Cwoutn outn vss 15f
+Cwd1p d1p vss 10f        ; core to the loads leaf
+Cwd1n d1n vss 10f
+Cwtail tail vss 10f
 Cwvcmfb vcmfb vss 20f    ; cmfb output to the first-stage loads
 Cwres vres vss 15f       ; sink source to the window's filter (5f in the servo, 10f to the window)
 Cwclamp clamp vss 5f     ; clamp flag to the controller's input buffer

@@ -226,6 +226,31 @@ Layout of the loads, cmfb and servo
   receiver, and the loop is opened at the transimpedance stand-in's input instead. The row reads
   3.98 to 5.47 MHz.
 
+Layout of the offload, window and bias
+--------------------------------------
+
+- The offload's switches sit at the units' 2.18 um column pitch, which left their guard-ring
+  contacts 0.17 um apart across each column boundary (Cnt.b). The switches are generated with
+  grc 0, so only their west sides carry contacts, except the east end dummy's.
+- At the same pitch the switch rings are 0.03 um apart. That slit is filled with hvpsubdiff and
+  Metal1, and Metal1 joins the switch rings to the unit rings at every column boundary.
+- The Metal2 bar from an offload unit's source to its switch met the switch strip's via pad with
+  a 0.155 um notch (M2.b). The bar is now as tall as the pad (0.66 um).
+- On the turned reference copies of the offload, the Metal2 that joins drain and gate left a
+  notch where the generator's gate bar narrows above its last via (M2.b). The join now reaches
+  0.4 um below the drain strip.
+- The window's pd via stack had a 0.8 um Metal2 pad within 0.085 um of a power-down pull's gate
+  pad (M2.b). The pd line moved up 0.2 um.
+- The residual filter did not settle within 2% of a step inside one eight-clock dwell at the
+  slow corners. With 617 um of rhigh (2 MOhm) and the servo's Rs in series, its time constant
+  was 2.71 us at tt, 3.81 us at slow_cold, 3.29 us at slow_hot and 2.02 us at fast_cold
+  (window_filter on the schematic), against 8 us / ln 50 = 2.04 us, because rhigh moves from
+  1020 to 1700 ohm/sq over the resistor corners and rises in the cold. XRF is now 284.4 um
+  (about 0.84 MOhm at tt), drawn as nine 31.6 um segments, which gives 1.39 to 1.93 us on the
+  extracted block. A first cut of 9 x 32.4 um read 1.92 us at slow_cold on the schematic but
+  1.97 us extracted, because the drawn filt carries about 36 fF (half of it the Metal3 line over
+  the avdd well).
+
 Whole receiver
 --------------
 

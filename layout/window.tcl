@@ -311,6 +311,10 @@ hwire metal4 $west [expr {$centre + $column + 0.3}] $y_vbp 0.6
 hwire metal4 $west [expr {$centre + $column + 0.3}] $y_pd 0.6
 vwire metal3 $centre $res_north $y_filt 0.6
 
+# filt keeps its name in the extraction, so that the receiver's benches can probe it
+box [snap [expr {$centre - 0.3}]]um [snap [expr {$res_north + 0.5}]]um [snap [expr {$centre + 0.3}]]um [snap [expr {$res_north + 1.1}]]um
+label filt center metal3
+
 # avdd out west from the tail's ring
 set x_avdd [fet_ring_via XMUT -1 $pair_low]
 hwire metal2 $west $x_avdd $pair_low 0.4
