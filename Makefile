@@ -24,7 +24,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Each drawn block is one Magic script, layout/BLOCK.tcl, which sources layout/draw.tcl.
-LAYOUT_BLOCKS := tia_core tia_loads cmfb servo
+LAYOUT_BLOCKS := tia_core tia_loads cmfb servo bias
 
 layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 

@@ -6,7 +6,7 @@
 
 * REFERENCE
 XMref ref ref avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; 10 uA, 1 uA/um at l=2u
-XRvbp ref vbp vss rppd w=0.5e-6 l=393.5e-6 b=0      ; 200k, with Cvbp a 0.8 MHz pole on the reference noise
+XRvbp ref vbp vss rppd w=0.5e-6 l=392e-6 b=0        ; 200k, with Cvbp a 0.8 MHz pole on the reference noise, drawn as 14 segments of 28 um like Rs
 XCvbp avdd vbp cap_cmim w=26e-6 l=26e-6               ; 1 pF to avdd so vsg holds through supply steps
 
 * NMOS MIRROR
@@ -21,7 +21,7 @@ XMnref nref nref vss vss sg13_hv_nmos w=4u l=4u ng=4 ad=0.68p as=0.85p pd=5.36u 
 * l=0.5u cascode has its body on avdd, so its vsg is near that of the l=2u source and the source
 * keeps about 0.65 V.
 XMcd cd cd avdd avdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; vbp replica at 1 uA
-XRc cd vbpc vss rppd w=0.5e-6 l=1181e-6 b=0          ; 600k
+XRc cd vbpc vss rppd w=0.5e-6 l=1176e-6 b=0          ; 600k, drawn as 42 segments of 28 um like Rs
 XMcnc vbpc ncas cn1 vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; holds XMcn at the diode's vds
 XMcn cn1 nref vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u  ; 1 uA
 
@@ -38,10 +38,10 @@ XMwn wn1 nref vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.34p as=0.68p pd=2.68u ps=
 XMwd wd wd avdd avdd sg13_hv_pmos w=10u l=4u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.08u  ; 0.1 uA a finger
 XMlo lo1 wd avdd avdd sg13_hv_pmos w=3u l=4u ng=3 ad=0.68p as=0.68p pd=5.36u ps=5.36u  ; 0.3 uA
 XMloc vlo vbpc lo1 avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; brings XMlo near the diode's vsd
-XRlo vlo vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
+XRlo vlo vss vss rppd w=0.5e-6 l=392e-6 b=0           ; Rs replica, 200k, drawn as 14 segments of 28 um like Rs
 XMhi hi1 wd avdd avdd sg13_hv_pmos w=11u l=4u ng=11 ad=1.87p as=2.04p pd=14.74u ps=16.08u  ; 1.1 uA
 XMhic vhi vbpc hi1 avdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as XMloc
-XRhi vhi vss vss rppd w=0.5e-6 l=393.5e-6 b=0         ; Rs replica, 200k
+XRhi vhi vss vss rppd w=0.5e-6 l=392e-6 b=0           ; Rs replica, 200k, drawn as 14 segments of 28 um like Rs
 
 * SUPPLY DETECTOR
 * Two pMOS diodes and the threshold of XMdet: det falls once avdd passes 2.1 to 2.5 V.

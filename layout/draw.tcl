@@ -67,3 +67,65 @@ proc drop_m2 {x y net} {
     via via2 $x $track_y($net) 0.4 0.4
     lappend track_x($net) $x
 }
+
+# FET GEOMETRY
+# The same geometry as the servo's own mos helpers, kept here under their own names. In the
+# kit's sg13_hv generator the strips lie at the finger pitch (l + 0.38) about the centre, the
+# gate bars 0.22 um beyond the channel, and the guard ring's inner Metal1 edge 0.43 um beyond
+# the last strip and 0.51 um beyond the channel end.
+# Magic names a generated cell by a 30-bit hash of its parameters and reuses a cell of that
+# name, so two sizes that share a hash (w 5 l 1 nf 2 and w 1 l 1 nf 1) would get one cell.
+# Another spelling of w gives the second its own.
+proc fet {kind name cx cy w l nf {guard 1} {conn_gates 1}} {
+    global fet_data
+    set device sg13_hv_$kind
+    foreach spelling [list $w ${w}0 ${w}00 ${w}000] {
+        set parameters [list w $spelling l $l nf $nf guard $guard conn_gates $conn_gates \
+            viasrc 0 viadrn 0]
+        set full [magic::gencell_defaults $device sg13g2 [dict create {*}$parameters]]
+        set cell ${device}_[magic::get_gencell_hash $full]
+        if {[cellname list exists $cell] == 0} {
+            break
+        }
+        set old [cellname list property $cell parameters]
+        if {[dict get $old w] == $w && [dict get $old l] == $l && [dict get $old nf] == $nf \
+                && [dict get $old guard] == $guard} {
+            break
+        }
+    }
+    place $device $name $cx $cy $parameters
+    set pitch [expr {$l + 0.38}]
+    set fet_data($name) [dict create cx $cx cy $cy w $w l $l nf $nf pitch $pitch guard $guard \
+        ring_x [expr {$nf * $pitch / 2.0 + 0.43}] ring_y [expr {$w / 2.0 + 0.51}]]
+}
+
+proc fet_value {name key} {
+    global fet_data
+    return [dict get $fet_data($name) $key]
+}
+
+proc fet_strip {name k} {
+    set nf [fet_value $name nf]
+    return [expr {[fet_value $name cx] + ($k - $nf / 2.0) * [fet_value $name pitch]}]
+}
+
+proc fet_finger {name k} {
+    return [expr {[fet_strip $name $k] + [fet_value $name pitch] / 2.0}]
+}
+
+proc fet_gate_y {name side} {
+    return [expr {[fet_value $name cy] + $side * ([fet_value $name w] / 2.0 + 0.22)}]
+}
+
+# A ringless strip led sideways on Metal1 to a pad with its Via1. Returns the pad's x.
+proc fet_side_pad {name k} {
+    set side [expr {$k == 0 ? -1 : 1}]
+    set x [fet_strip $name $k]
+    set cy [fet_value $name cy]
+    set half [expr {[fet_value $name w] / 2.0 - 0.07}]
+    rect metal1 [expr {$x + $side * 0.08}] [expr {$cy - $half}] [expr {$x + $side * 0.36}] [expr {$cy + $half}]
+    rect metal1 [expr {$x + $side * 0.31}] [expr {$cy - 0.2}] [expr {$x + $side * 0.91}] [expr {$cy + 0.2}]
+    set via_x [expr {$x + $side * 0.61}]
+    via via1 $via_x $cy 0.2 0.2 0.1
+    return $via_x
+}
