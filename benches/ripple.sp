@@ -23,6 +23,10 @@ ac dec 20 100k 50meg
 let vpd_gain = vm(outp, outn) / vm(vpd)
 meas ac vpd_gain_5m find vpd_gain at=5e6
 meas ac vpd_gain_max max vpd_gain from=1e6 to=10e6
+let vpd_ripple_mv_per_v = vpd_gain_5m * 1000
+let vpd_ripple_max_mv_per_v = vpd_gain_max * 1000
+echo "vpd_ripple_mv_per_v = $&vpd_ripple_mv_per_v"
+echo "vpd_ripple_max_mv_per_v = $&vpd_ripple_max_mv_per_v"
 
 * ripple on avdd
 alter @vpd[acmag]=0
@@ -30,12 +34,7 @@ alter @vavdd[acmag]=1
 ac dec 20 100k 50meg
 let avdd_gain = vm(outp, outn) / vm(avdd)
 meas ac avdd_gain_5m find avdd_gain at=5e6
-
-let vpd_ripple_mv_per_v = vpd_gain_5m * 1000
-let vpd_ripple_max_mv_per_v = vpd_gain_max * 1000
 let avdd_ripple_mv_per_v = avdd_gain_5m * 1000
-echo "vpd_ripple_mv_per_v = $&vpd_ripple_mv_per_v"
-echo "vpd_ripple_max_mv_per_v = $&vpd_ripple_max_mv_per_v"
 echo "avdd_ripple_mv_per_v = $&avdd_ripple_mv_per_v"
 .endc
 .end
