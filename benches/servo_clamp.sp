@@ -22,6 +22,9 @@ Ecm vcm 0 ocm 0 1
 Cin inp 0 5.5p
 XRIN inp sense 0 rppd w=2u l=19u b=0
 Vsense sense vcm 0
+* a copy of the input network holds inn at the input level
+Cinn inn 0 5.5p
+XRINN inn sense 0 rppd w=2u l=19u b=0
 Eoutp outp 0 vol='v(vcm) + 0.5*k*(v(inp)-v(vcm))'
 Eoutn outn 0 vol='v(vcm) - 0.5*k*(v(inp)-v(vcm))'
 Cloadp outp 0 0.25p
@@ -33,7 +36,7 @@ Iph 0 inp pwl(0 1u 5u 1u 5.01u 0 25u 0 25.01u 1u)
 Ioffload inp 0 0.5u
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
+Xdut outp outn vctl vsink inp inn vres clamp vbp pd avdd dvdd 0 servo
 Vloop vsink vctl 0
 XLOAD clampb clamp dvdd 0 sg13g2_inv_1
 Ehalf half 0 dvdd 0 0.5

@@ -22,6 +22,9 @@ Ecm vcm 0 ocm 0 1
 Cin inp 0 5.5p
 XRIN inp sense 0 rppd w=2u l=19u b=0
 Vsense sense vcm 0
+* a copy of the input network holds inn at the input level
+Cinn inn 0 5.5p
+XRINN inn sense 0 rppd w=2u l=19u b=0
 Eoutp drivep 0 vol='v(vcm) + 0.5*k*(v(held)-v(vcm))'
 Eoutn driven 0 vol='v(vcm) - 0.5*k*(v(held)-v(vcm))'
 
@@ -36,7 +39,7 @@ Iph 0 inp {ires}
 * The loop closes at DC through Lhold, which sets the operating point, and is open in .ac,
 * where Chold holds the stand-in's input. vctl drives the sink gate, as in the receiver, so it
 * carries the sink's gate capacitance with the block's own.
-Xdut outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
+Xdut outp outn vctl vctl inp inn vres clamp vbp pd avdd dvdd 0 servo
 Lhold inp held 1e6
 Chold held 0 1
 Cclamp clamp 0 5f

@@ -23,6 +23,9 @@ Ecm vcm 0 ocm 0 1
 Cin inp 0 5.5p
 XRIN inp sense 0 rppd w=2u l=19u b=0
 Vsense sense vcm 0
+* a copy of the input network holds inn at the input level
+Cinn inn 0 5.5p
+XRINN inn sense 0 rppd w=2u l=19u b=0
 Eoutp outp 0 vol='v(vcm) + 0.5*k*(v(inp)-v(vcm))'
 Eoutn outn 0 vol='v(vcm) - 0.5*k*(v(inp)-v(vcm))'
 Cloadp outp 0 0.25p
@@ -32,7 +35,7 @@ Cloadn outn 0 0.25p
 Iph 0 inp {ires}
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vsink inp vres clamp vbp pd avdd dvdd 0 servo
+Xdut outp outn vctl vsink inp inn vres clamp vbp pd avdd dvdd 0 servo
 Cclamp clamp 0 5f
 
 * INJECTION

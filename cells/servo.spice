@@ -1,4 +1,4 @@
-.subckt servo outp outn vctl vsink inp vres clamp vbp pd avdd dvdd vss
+.subckt servo outp outn vctl vsink inp inn vres clamp vbp pd avdd dvdd vss
 
 * ERROR AMPLIFIER
 XMT tail vbp avdd avdd sg13_hv_pmos w=3u l=2u ng=1 ad=1.2p as=1.2p pd=6.8u ps=6.8u    ; 3 uA from vbp
@@ -21,6 +21,7 @@ XCI vctl vss cap_cmim w=9.4u l=9.4u    ; sets gm_err/(2 pi C) near 6.5 MHz with 
 
 * SINK
 XMS inp vsink vres vss sg13_hv_nmos w=10u l=1u ng=1 ad=4p as=4p pd=20.8u ps=20.8u    ; weak to moderate inversion up to 1 uA, vdsat near 0.1 V
+XMSD inn vss vss vss sg13_hv_nmos w=10u l=1u ng=1 ad=4p as=4p pd=20.8u ps=20.8u    ; held-off copy of XMS, gives inn the same drain load
 XRS vres vss vss rppd w=0.5u l=392u b=0    ; Rs = 200k
 
 * CLAMP REFERENCE

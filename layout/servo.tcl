@@ -373,7 +373,7 @@ vline metal4 $x_casc [gate_y XM3C -1] [gate_y XM4C 1]
 
 # RIGHT COLUMN
 # From the top: the clamp replicas, the flag and level-shift logic, the dvdd inverters'
-# well, the avdd mirrors and sources, and the sink.
+# well, the avdd mirrors and sources, and the sink with its copy.
 set column_x [expr {[geometry XMDUMR cx] + $dummy_half + 2.0}]
 
 # clamp replicas, rep strap above the stack strap in XMR2 and above vss in XMR1
@@ -503,15 +503,37 @@ foreach name {XMB1 XMB2} {
 }
 hline metal2 [expr {[geometry XMB1 cx] - 0.15}] [expr {[geometry XMB2 cx] + 0.15}] $y_vbp 0.3
 
-# sink
+# sink and its held-off copy
+# XMSD is drawn as XMS mirrored about the row edge between them, so the inp and inn drain
+# straps face each other and both lines run alike to the pins. The pair stands right of
+# XMF's end.
 set row_s [expr {$row_e - 1.0 - 0.35 - 3.51 - 0.1}]
-mos nmos XMS [expr {$column_x + 2.31}] $row_s 5.0 1.0 2
+set row_sd [expr {$row_s - 7.02}]
+set sink_x [expr {$column_x + 6.0}]
+mos nmos XMS $sink_x $row_s 5.0 1.0 2
+mos nmos XMSD $sink_x $row_sd 5.0 1.0 2
 set y_vres [expr {$row_s + 1.2}]
 set y_inp [expr {$row_s - 1.2}]
-strip_via XMS 0 $y_vres
-strip_via XMS 2 $y_vres
-strip_via XMS 1 $y_inp
-hline metal2 [expr {[strip XMS 0] - 0.13}] [expr {[strip XMS 2] + 0.13}] $y_vres 0.6
+set y_inn [expr {$row_sd + 1.2}]
+set y_sink_vss [expr {$row_sd - 1.2}]
+foreach {name y_source y_drain} [list XMS $y_vres $y_inp XMSD $y_sink_vss $y_inn] {
+    strip_via $name 0 $y_source
+    strip_via $name 2 $y_source
+    strip_via $name 1 $y_drain
+    hline metal2 [expr {[strip $name 0] - 0.13}] [expr {[strip $name 2] + 0.13}] $y_source 0.6
+}
+
+# XMSD's sources and gate on its ring
+ring_tie XMSD 0
+ring_tie XMSD 2
+ring_via XMSD 1 [gate_y XMSD -1]
+hline metal2 [strip XMSD 2] [expr {$sink_x + [geometry XMSD ring_x] + 0.45}] [gate_y XMSD -1] 0.29
+
+# rings joined across the row edge
+foreach side {-1 1} {
+    set x [expr {$sink_x + $side * [geometry XMS ring_x]}]
+    rect metal1 $x [expr {$row_sd + 3.0}] [expr {$x + $side * 0.16}] [expr {$row_s - 3.0}]
+}
 
 # BOTTOM ROW
 # The integrator capacitor sits under the cascodes, with its top plate's tab up to
@@ -693,8 +715,11 @@ vline metal2 $x_clamp $row_d $row_b 0.3
 ring_via XMI2P 1 [expr {$row_d + 1.0}]
 
 # sink terminals
-hline metal2 [strip XMS 1] 57.35 $y_inp 0.3
-hline metal2 [strip XMS 2] 57.35 [gate_y XMS 1] 0.29
+set x_sink_pins [expr {$x_stack - 0.8}]
+foreach y [list $y_inp $y_inn] {
+    hline metal2 [strip XMS 1] [expr {$x_sink_pins + 0.15}] $y 0.3
+}
+hline metal2 [strip XMS 2] [expr {$x_sink_pins + 0.15}] [gate_y XMS 1] 0.29
 
 # pd from XMZF's gate down the right edge to XMZC's gate
 set x_pd [expr {$x_stack + 0.9}]
@@ -721,16 +746,18 @@ hline metal4 [expr {$x_outn - 0.3}] [geometry XM2A cx] $y_outn
 m3_to_m4 $x_outn $y_outn
 vline metal3 $x_outn $bottom $y_outn
 
-up4 57.2 [gate_y XMS 1]
-up4 57.2 $y_inp
+foreach y [list [gate_y XMS 1] $y_inp $y_inn] {
+    up4 $x_sink_pins $y
+}
 m3_to_m4 $x_vres $y_vres
 up4 $x_clamp 0.6
 m3_to_m4 $x_vbp $y_vbp
 m3_to_m4 $x_avdd $row_c
 up4 $x_dvdd [expr {$row_d + 1.0}]
 foreach {net y x} [list \
-    vsink [gate_y XMS 1] 57.2 \
-    inp $y_inp 57.2 \
+    vsink [gate_y XMS 1] $x_sink_pins \
+    inp $y_inp $x_sink_pins \
+    inn $y_inn $x_sink_pins \
     vres $y_vres $x_vres \
     clamp 0.6 $x_clamp \
     vbp $y_vbp $x_vbp \
@@ -742,7 +769,7 @@ foreach {net y x} [list \
 }
 
 set index 1
-foreach net {outp outn vctl vsink inp vres clamp vbp pd avdd dvdd vss} {
+foreach net {outp outn vctl vsink inp inn vres clamp vbp pd avdd dvdd vss} {
     switch $net {
         outp { port_label $net metal3 [expr {$x_outp - 0.2}] $bottom [expr {$x_outp + 0.2}] [expr {$bottom + 0.6}] $index }
         outn { port_label $net metal3 [expr {$x_outn - 0.2}] $bottom [expr {$x_outn + 0.2}] [expr {$bottom + 0.6}] $index }

@@ -11,12 +11,13 @@ Vdiff diff 0 0
 Eplus outp common diff 0 0.5
 Eminus common outn diff 0 0.5
 Vinp inp 0 {v_common}
+Vinn inn 0 {v_common}
 
 * INTEGRATOR NODE
 Vctl vctl 0 dc {v_control} ac 1
 
 * DEVICE UNDER TEST
-Xdut outp outn vctl vctl inp vres clamp vbp pd avdd dvdd 0 servo
+Xdut outp outn vctl vctl inp inn vres clamp vbp pd avdd dvdd 0 servo
 Xload_clamp clamp_load clamp dvdd 0 sg13g2_buf_1
 
 .control

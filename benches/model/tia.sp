@@ -13,7 +13,7 @@ Iph vpd inp dc 0 ac 1
 * RECEIVER WITHOUT ITS LOOPS
 Xtia inp inn outp outn outp outn vcmfb vbp vbpc pd avdd 0 tia
 Xcmfb outp outn vocm vcmfb vbp avdd 0 cmfb
-Xservo outp outn vctl 0 inp vres clamp vbp pd avdd dvdd 0 servo
+Xservo outp outn vctl 0 inp inn vres clamp vbp pd avdd dvdd 0 servo
 Xoffload inp inn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbp pd avdd 0 offload
 Xload_clamp clamp_load clamp dvdd 0 sg13g2_buf_1
 
