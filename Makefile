@@ -109,6 +109,17 @@ crossings-power-down: rtl stimulus layout
 mismatch: rtl stimulus layout
 	$(SIGNOFF) sim benches/mismatch.toml function offset cutoff -j $(CORES) --out build/mismatch
 
+# WAKE FROM POWER-DOWN
+# Outside CI. The deck holds the code itself and needs the controller's build only because
+# nislume.spice loads it.
+
+WAKE_CORNERS := tt,slow_cold,slow_hot,fast_cold
+
+.PHONY: wake
+
+wake: rtl
+	$(SIGNOFF) sim benches/blocks.toml wake_blocks --corner $(WAKE_CORNERS) -j 4 --out build/wake
+
 .PHONY: layout-png
 
 layout-png: layout
