@@ -1,12 +1,12 @@
 nislume rejection of ripple on the photodiode return and on avdd
-.param code=2
+.param code=2 iph=2u
 .include cells/nislume.spice
 .include benches/include/supplies.inc
 .include benches/include/frontend.inc
 .include benches/include/enable.inc
 .include benches/include/held_code.inc
 
-Iph vpd inp dc 2u
+Iph vpd inp dc {iph}
 
 Xanalog inp inn outp outn ibias en up dn clamp ready
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 avdd dvdd 0 nislume_analog
