@@ -20,8 +20,8 @@ XM4 outd mir vss vss sg13_hv_nmos w=8u l=8u ng=1 ad=3.2p as=3.2p pd=17.6u ps=17.
 XCI vctl vss cap_cmim w=9.4u l=9.4u    ; sets gm_err/(2 pi C) near 6.5 MHz with the vctl parasitics
 
 * SINK
-XMS inp vsink vres vss sg13_hv_nmos w=10u l=1u ng=1 ad=4p as=4p pd=20.8u ps=20.8u    ; weak to moderate inversion up to 1 uA, vdsat near 0.1 V
-XMSD inn vss vss vss sg13_hv_nmos w=10u l=1u ng=1 ad=4p as=4p pd=20.8u ps=20.8u    ; held-off copy of XMS, gives inn the same drain load
+XMS inp vsink vres vss sg13_hv_nmos w=5u l=1u ng=1 ad=2p as=2p pd=10.8u ps=10.8u    ; narrow, so that less of the input swing reaches vctl through its overlap, vdsat near 0.12 V at 1.3 uA
+XMSD inn vss vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=2p as=2p pd=10.8u ps=10.8u    ; held-off copy of XMS, gives inn the same drain load
 XRS vres vss vss rppd w=0.5u l=392u b=0    ; Rs = 200k
 
 * CLAMP REFERENCE
@@ -30,7 +30,7 @@ XRS vres vss vss rppd w=0.5u l=392u b=0    ; Rs = 200k
 * picoamperes onto vctl in normal use (a nanoampere there would cost 20 dB of loop gain).
 XMB2 stack vbp avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; 0.5 uA
 XMR2 stack stack rep vss sg13_hv_nmos w=40u l=1u ng=4 ad=8p as=8p pd=44u ps=44u    ; follower replica at 1600x its W/L
-XMR1 rep rep vss vss sg13_hv_nmos w=40u l=1u ng=4 ad=8p as=8p pd=44u ps=44u    ; sink replica at 4x its width
+XMR1 rep rep vss vss sg13_hv_nmos w=40u l=1u ng=4 ad=8p as=8p pd=44u ps=44u    ; sink replica at 8x its width
 XMF sense stack vctl vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u    ; starved follower, off by 0.3 V in normal use
 
 * CLAMP FLAG

@@ -10,6 +10,7 @@ set pair_l 2.0
 set mirror_w 4.0
 set mirror_l 8.0
 set well_gap 1.8       ;# between wells on different nets (NW.b1)
+set sink_w 2.5         ;# per finger, XMS and XMSD 5u over 2 fingers
 
 cellname rename (UNNAMED) servo
 load servo
@@ -508,14 +509,14 @@ hline metal2 [expr {[geometry XMB1 cx] - 0.15}] [expr {[geometry XMB2 cx] + 0.15
 # straps face each other and both lines run alike to the pins. The pair stands right of
 # XMF's end.
 set row_s [expr {$row_e - 1.0 - 0.35 - 3.51 - 0.1}]
-set row_sd [expr {$row_s - 7.02}]
+set row_sd [expr {$row_s - $sink_w - 2.02}]
 set sink_x [expr {$column_x + 6.0}]
-mos nmos XMS $sink_x $row_s 5.0 1.0 2
-mos nmos XMSD $sink_x $row_sd 5.0 1.0 2
-set y_vres [expr {$row_s + 1.2}]
-set y_inp [expr {$row_s - 1.2}]
-set y_inn [expr {$row_sd + 1.2}]
-set y_sink_vss [expr {$row_sd - 1.2}]
+mos nmos XMS $sink_x $row_s $sink_w 1.0 2
+mos nmos XMSD $sink_x $row_sd $sink_w 1.0 2
+set y_vres [expr {$row_s + 0.6}]
+set y_inp [expr {$row_s - 0.6}]
+set y_inn [expr {$row_sd + 0.6}]
+set y_sink_vss [expr {$row_sd - 0.6}]
 foreach {name y_source y_drain} [list XMS $y_vres $y_inp XMSD $y_sink_vss $y_inn] {
     strip_via $name 0 $y_source
     strip_via $name 2 $y_source
@@ -532,7 +533,8 @@ hline metal2 [strip XMSD 2] [expr {$sink_x + [geometry XMSD ring_x] + 0.45}] [ga
 # rings joined across the row edge
 foreach side {-1 1} {
     set x [expr {$sink_x + $side * [geometry XMS ring_x]}]
-    rect metal1 $x [expr {$row_sd + 3.0}] [expr {$x + $side * 0.16}] [expr {$row_s - 3.0}]
+    set ring_y [expr {[geometry XMS ring_y] - 0.01}]
+    rect metal1 $x [expr {$row_sd + $ring_y}] [expr {$x + $side * 0.16}] [expr {$row_s - $ring_y}]
 }
 
 # BOTTOM ROW
