@@ -251,6 +251,61 @@ Layout of the offload, window and bias
   1.97 us extracted, because the drawn filt carries about 36 fF (half of it the Metal3 line over
   the avdd well).
 
+- Magic names a generated cell by a 30-bit hash of its parameters and reuses any cell of that
+  name. In bias, XMi1p (w 1, l 1, nf 1) got the cell of XMs1 (w 5, l 1, nf 2), which showed as
+  GatPoly, pSD and Cnt.f errors and LVS size mismatches. fet in layout/draw.tcl now compares the
+  stored parameters and spells w another way (1.00) to get a cell of its own.
+- XMep (0.3u/40u, no ring) had P+ Activ more than 20 um from an n-well tie (LU.a). Its row's
+  n-well now reaches the window mirror's well, whose ring runs over it.
+- The end dummies of the bias's interdigitated rows had their gates on the row's gate net through
+  the generator's joined gates, so LVS counted them as devices. Those rows use conn_gates 0, a
+  Metal2 bar joins the active fingers' gate pads, and each dummy's gate goes to its own strips.
+- XMlo, XMhi and XMsn have odd finger counts, but drain strips serve fingers in pairs. Each odd
+  device puts one finger at a row end beside a dummy shorted to its drain.
+- The extracted ready delay first read 8.50 to 9.98 us against 7.83 to 9.31 us on the
+  schematic, because t carried 28.8 fF of wiring, 6.6 fF of it to the ratio track beside it.
+  XMchg now sits over Ct, which brings t to 23.7 fF and the delay to 8.38 to 9.85 us.
+- The servo's held-off sink copy XMSD could not go straight under XMS, because XMF's end and its
+  side pad lie there. Both devices stand 3.69 um further right, with their rings joined by
+  0.16 um side extensions, and the block kept its size.
+- After the sink group grew, the planted Cint patch applied to layout/servo.tcl only at an
+  offset, and after the sink was narrowed its schematic hunk no longer applied. Its hunks were
+  written again against the scripts as they are, and LVS still matches with it applied.
+
+Balanced inputs and the window margin
+-------------------------------------
+
+- With the four first leaves drawn, an .ac of the receiver with code 2 held and 2 uA of
+  photocurrent put 8.9 to 10.8 mV of differential output at 5 MHz per volt on vpd (benches/ripple.sp
+  run at commit 13964c5, four drawn leaves). inp carried the servo's sink drain and 10 fF more of
+  route estimate than inn. The servo now has an inn pin with a held-off copy of the sink drawn
+  beside it, and the route estimates on inp and inn are equal (50 fF each). The figure fell to
+  3.08 mV/V at tt and 2.96 mV/V at slow_cold on the seven drawn leaves, against our own 3 mV/V.
+- The rest is not capacitance. The inputs follow vpd at 0.9 V/V, the sink's gate-drain overlap
+  carries that swing onto vctl (20 mV/V at tt), vres follows as a source follower, and the sink
+  current moves by vres/Rs, about 86 nA per volt, on inp alone. A held-off copy has no
+  transconductance to match it. With no photocurrent (sink off) the schematic reads 0.53 mV/V,
+  and each offload unit that is on adds about 0.3 mV/V through its output conductance (code 8 at
+  5 uA reads 5.2 mV/V on the schematic). The sink and its copy are now 5u wide instead of 10u,
+  which halves the overlap and leaves vdsat at 0.11 to 0.12 V at 1.3 uA. The figure is 2.55 to
+  2.78 mV/V at the four corners on the drawn leaves. The highest cut-off at fast_cold rose from
+  0.548 to 0.595 MHz, because vctl lost part of the sink's gate capacitance. XMR1 keeps its 40u,
+  so the clamp now holds vctl where the sink carries half as much as before.
+- The first mismatch run on the drawn leaves stepped once in the function record's first steady
+  span, where 0.5 uA of ambient and the data's mean leave 1.0 uA in the sink at code 0. A
+  block-level run of the up comparator's trip point referred to residual current (bias, window
+  and an Rs replica, benches/window_margin.sp, 60 samples at tt) put it at 1.109 uA mean with a
+  sigma of 39.5 nA, so the span sat 2.8 sigma below it before any ripple. A linear estimate of
+  the filtered ripple of random 4-PPM data (a first-order servo at 0.3 to 0.55 MHz, then the
+  residual filter) gives 57 to 109 nA above the mean for a filter of 2 to 0.95 us, far more than
+  the 25 nA the plan assumed, because random data puts energy well below the symbol rate. XMhi
+  now has 13 fingers, so ihi is 1.3 uA and the trip point 1.30 to 1.32 uA mean with sigmas of 41
+  to 49 nA over the four corners. A 12-finger trial (1.2 uA) left 5.0 sigma at tt before ripple but
+  only about 2.8 once 90 nA of ripple is counted, and was not kept. The window is now 2 steps wide.
+- Shortening the residual filter for the dwell raised the ripple. The function record now prints
+  the first steady span's ripple on transistors (first_span_ripple_na). doc/crossings.rst holds
+  the margin with those figures.
+
 Whole receiver
 --------------
 
