@@ -4,14 +4,16 @@ Crossings and mismatch runs
 The receiver was run outside CI at the crossings of the supply, temperature and process ranges
 that the Nislume specification asks for before the corners count as closed, and with fixed-seed
 mismatch at the typical corner and the two offset extremes. The last section holds the runs on
-the four drawn leaves, which stand for the receiver as it is now. The sections before it come
+the seven drawn leaves, which stand for the receiver as it is now, and the window's margin
+under mismatch. The sections before it come
 from earlier runs on the schematic, made before the core's layout was signed off, except where a
 table says otherwise, and are kept for comparison. None of them is a sign-off.
 
 Commands
 --------
 
-Both targets run `make rtl stimulus` first.
+Both targets build the controller, the stimulus and the leaves' layouts first (``make rtl
+stimulus layout``).
 
 .. list-table::
    :header-rows: 1
@@ -20,14 +22,19 @@ Both targets run `make rtl stimulus` first.
    * - Target
      - Command
    * - crossings
-     - ``signoff sim benches/crossings.toml bias_startup_block tia_op cmfb_loop_block
-       servo_loop_block window_step offload_noise --schematic -j 5 --out build/crossings/blocks``
-       and ``signoff sim benches/crossings.toml ac cutoff -j 5 --out build/crossings/receiver``
+     - ``signoff sim benches/crossings.toml tia_op --schematic -j 4 --out build/crossings/probes``,
+       then ``signoff sim benches/crossings.toml bias_startup_block cmfb_loop_block
+       servo_loop_block window_step offload_noise -j 4 --out build/crossings/blocks`` and
+       ``signoff sim benches/crossings.toml ac cutoff -j 4 --out build/crossings/receiver``
    * - mismatch
-     - ``signoff sim benches/mismatch.toml function offset cutoff -j 5 --out build/mismatch``
+     - ``signoff sim benches/mismatch.toml function offset cutoff -j 4 --out build/mismatch``
+   * - (none)
+     - ``signoff sim benches/blocks.toml window_margin --corner tt --samples 60 --out F``, one
+       corner a run, for the window's margin below
 
-The runs recorded here used the same configurations and benches, split by bench, each with its
-own output folder. The ac bench at the crossings was run again after the change to its transient
+Both targets take CORES (4 by default). The schematic runs in the sections before "On four drawn
+leaves" used the same configurations and benches, split by bench, each with its own output
+folder. The ac bench at the crossings was run again after the change to its transient
 start described below, with ``signoff sim benches/crossings.toml ac -j 3``. The cut-off mismatch
 run was ``signoff sim benches/mismatch.toml cutoff --samples 5 --corner tt -j 3``.
 
@@ -343,8 +350,8 @@ Misses
   start stopped with "timestep too small". It was mended in the bench's start, as described
   above, and is no longer a miss.
 
-On the drawn leaves
--------------------
+On four drawn leaves
+--------------------
 
 Both targets were run again with tia_core, tia_loads, cmfb and servo as their extracted netlists
 (capacitance only) and bias, window and offload as schematics, on the circuits and benches of
@@ -497,3 +504,251 @@ The earlier
 run on the schematic drew other values for the same seeds, since the extracted leaves hold more
 devices, so the two runs do not compare sample by sample.
 
+
+On seven drawn leaves
+---------------------
+
+Both targets were run again with all seven leaves as their extracted netlists (capacitance only,
+every finger a device of its own), on the circuits and benches of commit 60cb7fb:
+``make crossings CORES=4`` (18 minutes of wall time, 52 CPU minutes) and ``make mismatch
+CORES=6`` (28.4 minutes, 143 CPU minutes). tia_op still runs on the schematic. Every row of both
+configurations is met except function_mismatch (below). signoff labels the receiver's rows "met
+on the schematic" because the kit's buffers are simulated from their SPICE netlists.
+
+Block benches at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_3v0_0c
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+     - ss_3v6_0c
+   * - gm5 (mS), tia_op, schematic
+     - at least 0.4
+     - 0.485
+     - 0.433
+     - 0.419
+     - 0.503
+     - 0.486
+   * - common-mode loop phase margin (deg), cmfb_loop_block
+     - at least 45
+     - 63.7
+     - 63.8
+     - 64.3
+     - 63.3
+     - 63.7
+   * - rejection loop phase margin (deg), servo_loop_block
+     - at least 45
+     - 87.2
+     - 86.9
+     - 86.8
+     - 87.2
+     - 87.2
+   * - ready after start (us), bias_startup_block
+     -
+     - 11.4
+     - 9.5
+     - 10.3
+     - 11.1
+     - 11.9
+   * - vocm error (mV), bias_startup_block
+     -
+     - -2.7
+     - 3.8
+     - 3.6
+     - -2.3
+     - -2.6
+   * - tail source margin (mV), bias_startup_block
+     -
+     - 364
+     - 285
+     - 258
+     - 397
+     - 366
+   * - ihi (uA), bias_startup_block
+     -
+     - 1.29
+     - 1.31
+     - 1.29
+     - 1.32
+     - 1.30
+   * - up and dn steps (us), window_step
+     -
+     - 2.5, 3.7
+     - 1.9, 1.8
+     - 1.9, 1.8
+     - 2.6, 3.8
+     - 2.5, 3.7
+   * - offload noise (pA/rtHz), offload_noise
+     -
+     - 0.58
+     - 0.64
+     - 0.62
+     - 0.60
+     - 0.58
+
+bias_startup_block, window_step and offload_noise now run on the drawn bias, window and offload.
+The window's steps are shorter than on four drawn leaves (4.7 and 6.9 us at ss_3v0_0c), because
+its residual filter is now 0.84 MOhm of rhigh instead of 2 MOhm. The ready delay after the supply
+start is 0.3 to 0.4 us longer on the drawn bias; the cause was not looked into.
+
+Whole receiver at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_3v0_70c
+     - ss_bcs_3v0_70c
+     - ff_wcs_3v6_0c
+   * - transimpedance at 3 MHz (kOhm)
+     - at least 17
+     - 19.63
+     - 19.55
+     - 23.76
+   * - upper -3 dB frequency (MHz)
+     - at least 10
+     - 30.0
+     - 28.8
+     - 46.0
+   * - low cut-off at 0.5, 2 and 5 uA (MHz)
+     - 0.1 to 1
+     - 0.434, 0.534, 0.538
+     - 0.418, 0.515, 0.523
+     - 0.383, 0.442, 0.442
+
+The cut-off settled at codes 0, 2 and 8 at every crossing and held them through the decay record.
+Against four drawn leaves, with the three new leaves extracted, the route estimates balanced and
+the sink half as wide, the transimpedance is 0.24 to 0.27 kOhm higher, the bandwidth 1.4 to
+2.5 MHz lower, and the cut-off 0.02 to 0.04 MHz higher at the same codes (0.10 MHz at
+ss_bcs_3v0_70c and 5 uA, which settled at code 9 before). The design notes give the narrower
+sink's share of the cut-off at the specification's corners.
+
+Mismatch on seven drawn leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_hot
+     - fast_cold
+   * - output offset, worst of 20 samples (mV)
+     - at most 20
+     - 7.18
+     - 7.23
+   * - held codes with the residual inside the window, fewest
+     - at least 1
+     - 1
+     - 1
+
+Low cut-off at 2 uA, 5 samples at tt: codes 2, 2, 2, 1 and 2 at the step and 0.484, 0.466, 0.482,
+0.511 and 0.476 MHz (row low_cutoff_mismatch, met). Function, 5 samples at tt: no wrong symbol in
+any sample, eyes of 28.5 to 29.6 mV and no undershoot after the fall. Sample 4 counts one code
+change in a steady span, so row function_mismatch is missed again and stays in signoff/pending,
+this time in the second span: it holds code 6 from 79.5 us, where 4 uA of ambient and the data's
+mean leave 1.5 uA at that code, and steps to 7 at 115.5 us. The other samples step to 7 at
+89.5 us, as the run without mismatch does. The first span, which the last run missed, now holds
+code 0 in every sample.
+
+Window margin under mismatch
+----------------------------
+
+Block-level run. benches/window_margin.sp feeds a slow triangle of current into an rppd replica
+of the servo's Rs and reads where up rises and falls; the mean of the two crossings is the upper
+trip point referred to the sink's current, free of the filter's lag. bias and window are
+schematics with mismatch, the reference an ideal 10 uA. Each corner is a run of its own with the
+default seed: ``signoff sim benches/blocks.toml window_margin --corner C --samples 60 --out F``.
+The first steady span of the function record leaves 1.0 uA in the sink at code 0 (0.5 uA of
+ambient and the data's mean), and the residual filter's ripple over that span, the function
+bench's first_span_ripple_na, rides on it. The margin is (trip mean - 1.0 uA - ripple) / sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Trip mean (uA)
+     - Sigma (nA)
+     - Least of 60 (uA)
+     - Ripple (nA)
+     - Margin (sigma)
+   * - before: XMhi 11 fingers, ihi 1.1 uA (bias of commit 6fd76f3, bench of commit 99dd7c4)
+     - tt
+     - 1.109
+     - 39.8
+     - 1.015
+     - 44.4
+     - 1.6
+   * - 1: XMhi 12 fingers, ihi 1.2 uA, a trial not kept
+     - tt
+     - 1.210
+     - 42.8
+     - 1.110
+     - 74.6
+     - 3.2
+   * -
+     - fast_cold
+     - 1.221
+     - 46.5
+     - 1.111
+     - 108.5
+     - 2.4
+   * - 2: XMhi 13 fingers, ihi 1.3 uA (commit 99dd7c4, kept)
+     - tt
+     - 1.311
+     - 45.7
+     - 1.204
+     - 74.6
+     - 5.2
+   * -
+     - slow_cold
+     - 1.310
+     - 46.3
+     - 1.203
+     - SLOWCOLD
+     - SCM
+   * -
+     - slow_hot
+     - 1.297
+     - 41.0
+     - 1.202
+     - SLOWHOT
+     - SHM
+   * -
+     - fast_cold
+     - 1.323
+     - 49.7
+     - 1.206
+     - 108.5
+     - 4.3
+
+Sigma is the standard deviation of the 60 samples. The ripple before comes from the function
+bench at tt on four drawn leaves with the 2 MOhm filter (commit 13964c5); the others from the
+function bench without mismatch on the seven drawn leaves (CIRUN). With mismatch the ripple was
+76 to 90 nA over the five tt samples above, which leaves 4.8 sigma at tt for the largest.
+
+The receiver's mismatch run shows what the block-level run leaves out. The window reads the
+sink's current, and the sink carries the residual less whatever DC current the offsets of the
+core and the servo push through the feedback network. The residual filter's mean over the first
+span (v(filt), 0.2 V per uA of sink current through Rs) reads 0.958 uA of sink current without
+mismatch, and 0.93, 0.77, 0.93, 0.77 and 0.86 uA in the five samples: a standard deviation of
+80 nA, against 46 nA for the trip point itself. Sample 4 diverts 0.23 uA at code 0 and 0.18 uA at
+code 6, so at code 6 its sink carries 1.32 uA against a trip point of 1.32 uA (vhi 264.6 mV), and
+the code steps only when the ripple and the servo's settling carry it over. These figures come
+from the same five samples rerun at tt with v(vres), v(vhi) and v(filt) saved (a copy of the
+function deck that also saves those nodes, with the same configuration and seeds, kept outside
+the project).
+
+A held code must keep its 1.0 uA below the trip point less the ripple, and the code below it
+must put its 1.5 uA above it, so the trip point has about 0.25 uA to either side. With the two
+spreads together (about 92 nA) that is about 2.5 sigma at either edge, not the 3 sigma asked
+for, and no setting of ihi alone gives more. The next attempt has to narrow the diverted current:
+the offsets of the servo's error amplifier and of the core's input pair, or a window that reads
+the residual with the feedback network's share included. Two attempts are recorded so far;
+function_mismatch stays in signoff/pending until a third is made.
