@@ -29,7 +29,10 @@ set num_threads=1
 save v(outp) v(outn) v(marker) v(code0) v(code1) v(code2) v(code3)
 * the transient start of the function bench, for the same reason
 optran 0 0 0 20n 40u 0
-tran 5n $&stop_time
+* Steps of 20 ns at most, a thirteenth of the decay's time constant at the highest cut-off. The
+* record holds no data. Against 5 ns steps the cut-off read 0.35% higher at tt (2 uA) and slow_hot
+* (5 uA) and 0.57% higher at fast_cold (5 uA), and the runs took a third less time.
+tran 20n $&stop_time
 let output = v(outp) - v(outn)
 * code pins are rail to rail on dvdd, so 0.5 V is a safe threshold at every corner
 let code = (v(code0) gt 0.5) + 2 * (v(code1) gt 0.5) + 4 * (v(code2) gt 0.5) + 8 * (v(code3) gt 0.5)

@@ -7,10 +7,15 @@ nislume supply current without photocurrent
 
 Xrx inp inn outp outn ibias en clk rst_n code3 code2 code1 code0 avdd dvdd 0 nislume
 
+* KLU, as in the function bench
+.option klu
+
 .control
 set num_threads=1
 save vavdd#branch v(outp) v(outn) v(code0) v(code1)
-tran 5n 30u
+* the transient start of the function bench; the record holds no data, so steps of 20 ns at most
+optran 0 0 0 20n 40u 0
+tran 20n 30u
 meas tran iavdd avg vavdd#branch from=20u to=30u
 let idd_ua = -iavdd * 1e6
 echo "idd_ua = $&idd_ua"

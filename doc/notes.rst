@@ -293,18 +293,28 @@ Balanced inputs and the window margin
   so the clamp now holds vctl where the sink carries half as much as before.
 - The first mismatch run on the drawn leaves stepped once in the function record's first steady
   span, where 0.5 uA of ambient and the data's mean leave 1.0 uA in the sink at code 0. A
-  block-level run of the up comparator's trip point referred to residual current (bias, window
-  and an Rs replica, benches/window_margin.sp, 60 samples at tt) put it at 1.109 uA mean with a
-  sigma of 39.5 nA, so the span sat 2.8 sigma below it before any ripple. A linear estimate of
-  the filtered ripple of random 4-PPM data (a first-order servo at 0.3 to 0.55 MHz, then the
-  residual filter) gives 57 to 109 nA above the mean for a filter of 2 to 0.95 us, far more than
-  the 25 nA the plan assumed, because random data puts energy well below the symbol rate. XMhi
-  now has 13 fingers, so ihi is 1.3 uA and the trip point 1.30 to 1.32 uA mean with sigmas of 41
-  to 49 nA over the four corners. A 12-finger trial (1.2 uA) left 5.0 sigma at tt before ripple but
-  only about 2.8 once 90 nA of ripple is counted, and was not kept. The window is now 2 steps wide.
+  block-level run of the up comparator's trip point referred to the sink's current (bias,
+  window and an Rs replica, benches/window_margin.sp, 60 samples at tt) put it at 1.109 uA mean
+  with a standard deviation of 39.8 nA, so the span sat 2.7 sigma below it before any ripple. A
+  linear estimate of the filtered ripple of random 4-PPM data (a first-order servo at 0.3 to
+  0.55 MHz, then the residual filter) gives 57 to 109 nA above the mean for a filter of 2 to
+  0.95 us, far more than the 25 nA the plan assumed, because random data puts energy well below
+  the symbol rate. XMhi now has 13 fingers, so ihi is 1.3 uA and the trip point 1.30 to 1.32 uA
+  mean with standard deviations of 41 to 50 nA over the four corners. A 12-finger trial (1.2 uA)
+  left 4.9 sigma at tt before ripple but only 3.2 with the 75 nA of ripple at tt and 2.4 at
+  fast_cold, and was not kept.
 - Shortening the residual filter for the dwell raised the ripple. The function record now prints
-  the first steady span's ripple on transistors (first_span_ripple_na). doc/crossings.rst holds
-  the margin with those figures.
+  the first steady span's ripple on transistors (first_span_ripple_na).
+- The mismatch run on seven drawn leaves holds the first span in every sample, but sample 4 now
+  steps late in the second: it holds code 6, where 1.5 uA is left in the sink's path, for 36 us
+  and steps to 7 inside the span. The window reads the sink's current, and the offsets of the
+  core and the servo push part of the DC current through the feedback network instead: 0.23 uA
+  in that sample at code 0, with a standard deviation of 80 nA over the five samples, which the
+  block-level run leaves out. The window's trip point has only 0.25 uA to either side, between
+  the 1.0 uA that a held code leaves and the 1.5 uA of the code below it, so with both spreads
+  the margin is about 2.5 sigma and no setting of ihi alone mends it. Not fixed yet; the next
+  attempt must narrow the diverted current. The crossing and mismatch runs give the figures
+  (section "Window margin under mismatch").
 
 Whole receiver
 --------------
@@ -449,6 +459,20 @@ Whole receiver
   power-down in place. The lowest points (3.25 to 4.25 uA) settle at residuals of 0.30 to
   0.32 uA, the window's lower edge. The stretch row (0.2 MHz) is still met, and the cause was
   not isolated.
+
+- With all seven leaves drawn, the first clean-clone CI run took 34.6 minutes and 209 CPU
+  minutes, over both of our bounds (30 and 200). The receiver's rows took 1,642 s and its
+  faults 395 s. The supply bench, whose 30 us record on the default solver took 451 s, started
+  last among the locked rows and ended the rows; the window's model deck took up to 224 s at
+  each corner and sat on the model command's path, in the rows and again in the Cint fault. The
+  supply, cut-off and model decks hold no data, so their records now take steps of 20 ns at
+  most instead of 5 ns, and the supply deck and the model's block decks use KLU. The supply
+  figure and the model's block figures stayed within 0.05%
+  as they were; the cut-off reads 0.35 to 0.6% higher (tt and slow_hot 0.35%, fast_cold 0.57 to
+  0.58%), and the model's agreement at fast_cold went from 8.5 to 9.0%. KLU gave the ac,
+  loop and ripple decks nothing, and merging the drawn resistors' series segments into one
+  device each, with their contact resistance kept, moved the bandwidth by 2 to 4%, so neither
+  was kept.
 
 Controller
 ----------

@@ -19,6 +19,9 @@ Xon onp onn lines lines lines lines lines lines lines lines lines lines lines li
 + vbp pd avdd 0 offload
 Xoff offp offn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbp pd avdd 0 offload
 
+* KLU, as in the receiver deck
+.option klu
+
 .control
 set num_threads=1
 op

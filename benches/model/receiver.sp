@@ -18,7 +18,8 @@ set num_threads=1
 save v(outp) v(outn) v(marker) v(code0) v(code1) v(code2) v(code3)
 * the transient start of the cutoff bench
 optran 0 0 0 20n 40u 0
-tran 5n 68u
+* steps of 20 ns at most, as in the cutoff bench
+tran 20n 68u
 let output = v(outp) - v(outn)
 let code = (v(code0) gt 0.5) + 2 * (v(code1) gt 0.5) + 4 * (v(code2) gt 0.5) + 8 * (v(code3) gt 0.5)
 wrdata receiver.dat output v(marker) code

@@ -20,6 +20,9 @@ Vctl vctl 0 dc {v_control} ac 1
 Xdut outp outn vctl vctl inp inn vres clamp vbp pd avdd dvdd 0 servo
 Xload_clamp clamp_load clamp dvdd 0 sg13g2_buf_1
 
+* KLU, as in the receiver deck
+.option klu
+
 .control
 set num_threads=1
 save v(vctl) v(vres) v(clamp) i(vinp) i(vctl)

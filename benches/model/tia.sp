@@ -21,6 +21,9 @@ Xload_clamp clamp_load clamp dvdd 0 sg13g2_buf_1
 Cloadp outp 0 0.25p
 Cloadn outn 0 0.25p
 
+* KLU, as in the receiver deck
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp)

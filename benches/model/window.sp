@@ -13,6 +13,9 @@ Xload_up up_load up dvdd 0 sg13g2_buf_1
 Xload_dn dn_load dn dvdd 0 sg13g2_buf_1
 Vhalf half 0 {0.5 * vddd}
 
+* KLU, as in the receiver deck
+.option klu
+
 .control
 set num_threads=1
 save v(xdut.filt) v(up) v(dn) v(half) i(vres)
