@@ -40,10 +40,14 @@ XMdz 0 pd 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 XMz 0 pd 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Cpd pd 0 50f
 
+* KLU, as in the receiver's transient benches
+.option klu
+
 .control
 set num_threads=1
 save v(en) v(ready) v(vlo) v(vhi) v(dvdd)
-tran 5n 38u
+* steps of 20 ns at most: the delay is Ct charging over about 9 us
+tran 20n 38u
 
 meas tran supply find v(dvdd) at=19u
 let half = supply / 2

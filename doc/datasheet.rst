@@ -5,16 +5,17 @@ Nislume is the infrared receiver front end of a body-worn patch. A balanced shun
 transimpedance amplifier on IHP SG13G2 thick-oxide (sg13_hv) devices turns the current of a 5 pF
 PIN photodiode into a differential voltage. A DC servo takes the ambient photocurrent away
 through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 uA, chosen by a
-4-bit controller, keep the sink's residual between 0.3 and 1.1 uA. The low cut-off therefore stays
+4-bit controller, keep the sink's residual between 0.3 and 1.3 uA. The low cut-off therefore stays
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
-Every figure here comes from the clean-clone CI run at commit 9611872 on 8 cores (the run we call
+Every figure here comes from the clean-clone CI run at commit CICOMMIT on 8 cores (the run we call
 the release run below), and all but the drawn blocks' own rows come from its sign-off run of the
-receiver, `signoff run signoff/nislume.toml`. In that run four leaves are netlists extracted from
-their layouts: the transimpedance core (input pair, second stages, Rf1, Rf2, Cf1 and Cf2), its
-loads (tia_loads), the cmfb and the servo. The extraction is capacitance only, and the fingers of
-each device are merged into one instance. Bias, window and offload are schematics with junction
-areas and estimated wire loads. Rows marked model come from the Verilog-A model with parameters
+receiver, `signoff run signoff/nislume.toml`, unless a table names another run. In that run all
+seven analog leaves are netlists extracted from their layouts: the transimpedance core (input
+pair, second stages, Rf1, Rf2, Cf1 and Cf2), its loads (tia_loads), the cmfb, the servo, the
+offload, the window and the bias. The extraction is capacitance only, and the fingers of each
+device are merged into one instance. The routes between the leaves are not drawn yet and stay
+estimated wire loads. Rows marked model come from the Verilog-A model with parameters
 from block simulations of the same run at the same corner. Noise is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -106,8 +107,8 @@ fast_cold (ff, 3.6 V, 0 C), each with the kit's resistor and capacitor corner th
 Performance
 -----------
 
-The Source column says where a figure comes from. Drawn is the whole receiver with its four drawn
-leaves extracted and bias, window and offload as schematics, model is the behavioural model, RTL
+The Source column says where a figure comes from. Drawn is the whole receiver with its seven drawn
+leaves extracted and the routes between them estimated, model is the behavioural model, RTL
 is the controller's RTL and routed is the controller after the kit's flow.
 
 .. list-table::
@@ -265,8 +266,9 @@ about 20 ns. Once ready has fallen the other blocks go down: d1p and d1n, vctl a
 gate line are pulled to vss, and the dvdd inverters' gates are held at a rail. The ambient
 photocurrent then flows through Rf2 and Rf1 to vss, and both outputs sit near vss. The
 controller holds its code while ready is low, and the clock may stop. When en rises, the
-references recover in 2.3 to 4 us and the offload gate line in 9.6 to 12.6 us (short schematic
-decks at tt and slow_cold run while designing, not kept), ready rises 7.8 to 9.3 us after en, and the controller takes
+references recover in 2.0 to 4.9 us and the offload gate line in 7.5 to 12.5 us (`make wake` at
+the four corners at commit ba4af5b, every block as its schematic), ready rises 7.8 to 9.3 us after
+en, and the controller takes
 no decision for a full dwell after that (18 to 22 us after en), by which time the offload gate
 line has settled. An en pulse that is too short to discharge the ready delay leaves every block
 running (pd_pulse block bench, 2 to 10 ns at tt and slow_cold).
@@ -557,7 +559,11 @@ Limits of use
 - After a fall of the ambient the code steps down every 5 us while the sink is off, and the last
   step into the window takes one dwell. After a fall from 4 to 1 uA the code settled within 40 us
   in every function run on the drawn leaves, the mismatch samples included.
-- Bias, window and offload are still schematics with estimated wire loads.
+- The routes between the seven drawn leaves are estimated wire loads; the top is not drawn.
+- In one of five mismatch samples at tt the code stepped late in a steady span of the function
+  record (crossing and mismatch runs, section "Window margin under mismatch"): the window's
+  upper trip point has about 2.5 sigma to either side once the DC current that the offsets push
+  through the feedback network is counted. No symbol was wrong.
 - The operating points are reached through ngspice's transient start, not by Newton iteration
   alone (design notes).
 - The kept code assumes the same mean photocurrent, data included, before and after a

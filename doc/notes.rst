@@ -470,9 +470,21 @@ Whole receiver
   figure and the model's block figures stayed within 0.05%
   as they were; the cut-off reads 0.35 to 0.6% higher (tt and slow_hot 0.35%, fast_cold 0.57 to
   0.58%), and the model's agreement at fast_cold went from 8.5 to 9.0%. KLU gave the ac,
-  loop and ripple decks nothing, and merging the drawn resistors' series segments into one
-  device each, with their contact resistance kept, moved the bandwidth by 2 to 4%, so neither
-  was kept.
+  loop and ripple decks nothing, 10 ns steps gave the function and start-up records nothing,
+  and merging the drawn resistors' series segments into one device each, with their contact
+  resistance kept, moved the bandwidth by 2 to 4%, so none of these was kept.
+- The second clean run, with those changes, still took 32.6 minutes and 204 CPU minutes. The
+  controller's flow started last among the receiver's runs (at 1,220 s) and ran to the end of
+  the rows (1,623 s), its detailed routing on 2 threads, and the faults took 300 s because
+  signoff ran the Cint fault's four model runs two at a time, each about 145 s for its
+  whole-receiver deck. That deck repeated the cut-off bench at 2 uA, acquisition included
+  (68 us). It now holds code 2, which the controller settles to at 2 uA at every corner, and
+  steps at 4 us after the transient start, so it runs 16 us: the transistors' cut-off moved by
+  0.1% (0.48646 to 0.48697 MHz at tt, 0.59757 to 0.59701 at fast_cold) and the model command
+  took 84 s against about 180 s. The flow now routes and runs the kit's DRC decks on 4 threads
+  (the same slack and no violations), and the bias block's ready deck, which its own
+  configuration runs at a lower priority, uses KLU and 20 ns steps (9.8449 against 9.8481 us at
+  slow_hot, 8 s against 36 s).
 
 Controller
 ----------

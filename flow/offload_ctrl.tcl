@@ -2,7 +2,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set top offload_ctrl
-set cores 2
+# The flow starts last among the receiver's runs, so its detailed routing and the kit's DRC decks
+# mostly run while the other cores fall idle. On 4 threads the routing took 141 s beside two
+# simulations, against 226 s on 2 threads in a full CI run.
+set cores 4
 set flow_minutes 10
 set drc_minutes 5
 set sta_minutes 2
@@ -142,7 +145,7 @@ set drc_errors 0
 foreach {name deck finished} $decks {
     set report $run/drc/$name.lyrdb
     run $run/drc/$name.log $drc_minutes klayout -b -r $deck -rd input=$gds -rd report=$report \
-        -rd topcell=$top -rd threads=1 -rd run_mode=deep -rd log=$run/drc/$name.deck.log
+        -rd topcell=$top -rd threads=$cores -rd run_mode=deep -rd log=$run/drc/$name.deck.log
     if {![regexp $finished [read_text $run/drc/$name.log]]} { fail "the $name deck stopped early; see $run/drc/$name.log" }
     set markers [read_text $report]
     if {![regexp {<top-cell>([^<]*)</top-cell>} $markers -> checked] || $checked ne $top} {

@@ -613,12 +613,11 @@ proc model::main {} {
     lassign [dict get $wave values] output marker code
     set times [dict get $wave scale]
     set step_time [model::crossing $times $marker 0.5]
-    # Beyond the cutoff bench's rule, the code must have held for two dwells before the step,
-    # so the earlier step still follows a settled acquisition.
-    lassign [model::window $wave [expr {$step_time - 20e-6}] [lindex $times end]] times columns
+    # The deck holds the code; the thermometer lines must read the same code over the whole record.
+    lassign [model::window $wave [lindex $times 0] [lindex $times end]] times columns
     lassign $columns output marker code
-    if {[lindex $code 0] != [lindex $code end]} {
-        error "the transistors' code moves from [lindex $code 0] to [lindex $code end] within 20 us of the test step"
+    if {[tcl::mathfunc::min {*}$code] != [tcl::mathfunc::max {*}$code]} {
+        error "the transistors' code reads from [tcl::mathfunc::min {*}$code] to [tcl::mathfunc::max {*}$code] in the record"
     }
     set transistor_cutoff [expr {[model::cutoff $times $output $code $step_time] / 1e6}]
     model::print transistor_code [expr {round([lindex $code end])}] %d

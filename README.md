@@ -10,7 +10,7 @@ The amplifier is a balanced shunt-feedback transimpedance stage after K. Phang a
 section III). A DC servo removes ambient light through a degenerated nMOS sink. In the plain
 servo of that paper (section IV) the low cut-off grows with the ambient photocurrent. Nislume instead switches static
 offload steps of 0.5 uA into the input, chosen by a small SystemVerilog controller, so the sink
-only carries a residual of 0.3 to 1.1 uA and the low cut-off stays in its window at any ambient
+only carries a residual of 0.3 to 1.3 uA and the low cut-off stays in its window at any ambient
 level.
 
 ```
@@ -35,61 +35,75 @@ level.
 
 ## Results
 
-Four leaves are drawn: the transimpedance core (input pair, second stages and feedback networks),
-its loads, the cmfb and the servo (section Layout). Every figure below comes from the sign-off run
-`signoff run signoff/nislume.toml` of the clean-clone CI run at commit 9611872, with the four
-drawn leaves as their extracted netlists (capacitance only, the fingers of each device merged into
-one instance) and bias, window and offload as schematics. The corners are those of the
+All seven analog leaves are drawn: the transimpedance core (input pair, second stages and
+feedback networks), its loads, the cmfb, the servo, the offload, the window and the bias
+(section Layout). Every figure below comes from the sign-off run `signoff run
+signoff/nislume.toml` of the clean-clone CI run at commit CICOMMIT, with the seven drawn leaves
+as their extracted netlists (capacitance only, the fingers of each device merged into one
+instance) and the routes between them as estimated wire loads. The corners are those of the
 specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and
 fast_cold (ff, 3.6 V, 0 C), with the resistor and capacitor corners that go with each. signoff
-labels the transistor and model rows "met on the schematic" because bias, window, offload and the
-kit buffers are simulated from their SPICE netlists. The datasheet (doc/datasheet.rst) gives the
-same figures with their curves.
+labels the transistor rows "met on the schematic" because the kit's buffers are simulated from
+their SPICE netlists. The last column gives the worst figure of the clean-clone CI run at commit
+9611872, where only the core, its loads, the cmfb and the servo were drawn. The datasheet
+(doc/datasheet.rst) gives the same figures with their curves.
 
-| Row | Limit | tt | Worst | At | Source |
-|---|---|---|---|---|---|
-| transimpedance at 3 MHz (kOhm) | at least 17 | 21.4 | 19.3 | fast_cold | drawn |
-| upper -3 dB frequency (MHz) | at least 10 | 39.5 | 35.5 | slow_hot | drawn |
-| transimpedance loop phase margin (deg) | at least 45 | 76.4 | 75.0 | slow_cold | drawn |
-| common-mode loop phase margin (deg) | at least 45 | 63.1 | 62.4 | fast_cold | drawn |
-| rejection loop phase margin (deg) | at least 45 | 88.8 | 88.3 | fast_cold | drawn |
-| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.98 | slow_hot | drawn |
-| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.39 | 0.314 | slow_hot | drawn |
-| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.45 | 0.548 | fast_cold | drawn |
-| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.385 | 0.279 | slow_hot | model |
-| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.424 | 0.513 | fast_cold | model |
-| model against transistors at 2 uA (%) | at most 20 | 5.9 | 6.5 | fast_cold | model, drawn |
-| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 5.6 | | tt | drawn |
-| avdd current (uA) | at most 320 | 275 | | tt | drawn |
-| start-up after avdd at 90% (us) | at most 50 | 5.9 | 6.9 | slow_hot | drawn |
-| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn |
-| 4-PPM eye (mV) | | 30.5 | 24.7 | fast_cold | drawn |
-| code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn |
-| controller testbench failures | 0 | 0 | | | RTL, model |
-| unknown outputs after reset | 0 | 0 | | | RTL |
-| slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.44, 0.15 | | | routed |
-| routing violations and DRC errors | 0 | 0 | | | routed |
+| Row | Limit | tt | Worst | At | Source | Worst, four leaves drawn |
+|---|---|---|---|---|---|---|
+| transimpedance at 3 MHz (kOhm) | at least 17 | 21.7 | 19.5 | fast_cold | drawn | 19.3 |
+| upper -3 dB frequency (MHz) | at least 10 | 37.4 | 33.8 | slow_hot | drawn | 35.5 |
+| transimpedance loop phase margin (deg) | at least 45 | 76.6 | 75.2 | slow_cold | drawn | 75.0 |
+| common-mode loop phase margin (deg) | at least 45 | 63.2 | 62.5 | fast_cold | drawn | 62.4 |
+| rejection loop phase margin (deg) | at least 45 | 89.5 | 89.2 | fast_cold | drawn | 88.3 |
+| input noise at 5 MHz, .noise estimate (pA/rtHz) | at most 4 (stretch 3) | | 1.99 | slow_hot | drawn | 1.98 |
+| low cut-off at 0.5, 2 and 5 uA, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.411 | 0.332 | slow_hot | drawn | 0.314 |
+| low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.490 | 0.599 | fast_cold | drawn | 0.548 |
+| low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.358 | 0.289 | slow_hot | model | 0.279 |
+| low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.464 | 0.564 | fast_cold | model | 0.513 |
+| model against transistors at 2 uA (%) | at most 20 | 8.0 | 9.0 | fast_cold | model, drawn | 6.5 |
+| output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 9.2 | | tt | drawn | 5.6 |
+| avdd current (uA) | at most 320 | 272.7 | | tt | drawn | 275 |
+| start-up after avdd at 90% (us) | at most 50 | STARTUP_TT | STARTUP_WORST | STARTUP_AT | drawn | 6.9 |
+| 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn | 0 |
+| 4-PPM eye (mV) | | EYE_TT | EYE_WORST | fast_cold | drawn | 24.7 |
+| code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn | 0 |
+| differential output per volt on vpd at 5 MHz, code 2, 2 uA (mV/V) | at most 3 (ours) | 2.64 | 2.78 | fast_cold | drawn | 10.76 |
+| controller testbench failures | 0 | 0 | | | RTL, model | 0 |
+| unknown outputs after reset | 0 | 0 | | | RTL | 0 |
+| slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.44, 0.15 | | | routed | 0.44, 0.15 |
+| routing violations and DRC errors | 0 | 0 | | | routed | 0 |
 
-Drawn is the whole receiver with the four drawn leaves extracted and bias, window and offload as
-schematics, model the behavioural model with parameters from this corner's block simulations, RTL
+Drawn is the whole receiver with the seven drawn leaves extracted and the routes between them
+estimated, model the behavioural model with parameters from this corner's block simulations, RTL
 the controller in Icarus or through d_cosim, and routed the controller after the kit's OpenROAD
-flow. The model's low cut-off at 2 uA is 4.6 to 6.5% below the transistors' at the four corners.
-Against the run with the core alone drawn (commit 6e1c0bd), every point of the model sweep settles
-at the same code and residual and lies 4 to 5% lower, so the sweep's lowest cut-off fell from
-0.290 to 0.279 MHz at slow_hot. Its lowest points (3.25 to 4.25 uA, on the way down) settle at
-residuals of 0.30 to 0.32 uA, the window's lower edge, where the degenerated sink is weakest.
+flow. The vpd row is our own (benches/ripple.sp, an .ac with 1 V on the photodiode return); it
+had no bench at commit 9611872, and its four-leaf figure comes from the same deck run on the
+circuits of commit 13964c5 (8.9 to 10.8 mV/V). The same deck prints 3.3 to 5.8 mV/V for ripple
+on avdd, which has no row. The model's low cut-off at 2 uA is 6.0 to 9.0% below the transistors'
+at the four corners. Against four drawn leaves the cut-off rose by 0.02 to 0.05 MHz, mostly
+because the sink is now half as wide (design notes), and 0.35 to 0.6% of it comes from the
+cut-off record's 20 ns time steps, which brought CI back within its bounds.
 
-Each drawn block's own configuration (signoff/tia_core.toml, tia_loads.toml, cmfb.toml and
-servo.toml) signs off its DRC, LVS and extraction and its row at the four corners (section
-Layout). The core's catches the planted Rf2 layout slip in LVS, and the servo's catches Cint drawn
-with a tenth of its area in its integrator row. signoff/nislume.toml catches the same Cint slip
-in the highest cut-off of the model sweep, and three other planted slips: Cf2 in picofarads
-(bandwidth), a dwell counter that is never reloaded and a count cleared while ready is low,
-which loses the code at every power-down (both controller testbench). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst.
+The window's upper limit is now 1.3 uA instead of 1.1 uA (13 fingers in XMhi). A block-level
+mismatch run of its trip point (60 samples at each corner, outside CI) gives 4.3 to 5.8 sigma
+between the trip point and the 1 uA that the function record's first steady span leaves at
+code 0 plus its ripple, where 1.1 uA gave 1.6 sigma. The receiver's mismatch run still shows one
+late code step in five samples, from the DC current that the offsets push through the feedback
+network, and stays open (doc/crossings.rst, section "Window margin under mismatch").
+
+Each drawn block's own configuration (signoff/tia_core.toml, tia_loads.toml, cmfb.toml,
+servo.toml, offload.toml, window.toml and bias.toml) signs off its DRC, LVS and extraction and
+its row at the four corners (section Layout). The core's catches the planted Rf2 layout slip in
+LVS, and the servo's catches Cint drawn with a tenth of its area in its integrator row.
+signoff/nislume.toml catches the same Cint slip in the highest cut-off of the model sweep, and
+three other planted slips: Cf2 in picofarads (bandwidth), a dwell counter that is never
+reloaded and a count cleared while ready is low, which loses the code at every power-down (both
+controller testbench). The crossing and mismatch runs outside CI are recorded in
+doc/crossings.rst.
 
 Every configuration ends SIGNOFF PASS. signoff/pending lists the items still open: an operating
-point that converges without ngspice's transient start, and one sample of the mismatch run
-outside CI whose code steps inside the function record's first steady span (doc/crossings.rst).
+point that converges without ngspice's transient start, and one sample of the function mismatch
+run outside CI whose code steps late inside a steady span (doc/crossings.rst).
 
 ## Ports
 
@@ -123,14 +137,16 @@ so the receiver wakes without a new acquisition.
 | Time after en rises | Event |
 |---|---|
 | 0 | the level converter releases the references, the blocks start to recover |
-| 2.3 to 4 us | vbp, vbpc and the output common mode back within 2 mV, 2 mV and 10 mV |
+| 2.0 to 4.9 us | vbp, vbpc and the output common mode back within 2 mV, 2 mV and 10 mV (2.0 to 3.3, 2.8 to 4.9 and 2.1 to 2.7 us) |
 | 4 us | differential output within 3 mV of its final value (mean over four symbols) |
 | 7.8 to 9.3 us | ready rises (the ready delay restarts from zero at every wake) |
-| 9.6 to 12.6 us | offload gate line within 0.5% (about 5 pF of line) |
+| 7.5 to 12.5 us | offload gate line within 0.5% (about 5 pF of line) |
 | 18 to 22 us | first decision of the controller, clamp steps included (ready, two synchroniser clocks, a full dwell, one clock to register) |
 
-The reference, common-mode and gate-line times come from short scratch decks on the schematic at
-tt and slow_cold, run while the power-down was designed and not kept in the project. The output and ready times are those of the sign-off run below, at the four corners.
+The reference, common-mode and gate-line times come from `make wake` at the four corners, run
+at commit ba4af5b: benches/wake_blocks.sp wakes the analog blocks, every one as its schematic,
+with code 3 held and 2.2 uA of ambient (ready there rose 7.8 to 9.2 us after en). The output and
+ready times are those of the sign-off run below, at the four corners.
 
 The kept code is right for the same mean photocurrent, data included, as before the power-down.
 If the light changed meanwhile, the ordinary loop moves from the kept code after the first dwell.
@@ -160,36 +176,44 @@ The wake-up time is read on the output's mean over each four symbols, so it come
 
 ## Layout
 
-Four leaves are drawn: the transimpedance core, its loads, the cmfb and the servo. Each is a
-Magic Tcl script under layout/ that places the kit's device generators and wires them with
-explicit boxes, using the helpers in layout/draw.tcl. `make layout` writes the GDS files under
-build/layout, and a KLayout step adds the EXTBlock layer that Magic leaves out over rppd.
+All seven leaves are drawn: the transimpedance core, its loads, the cmfb, the servo, the offload,
+the window and the bias. Each is a Magic Tcl script under layout/ that places the kit's device
+generators and wires them with explicit boxes, using the helpers in layout/draw.tcl. `make
+layout` writes the GDS files under build/layout, and a KLayout step (layout/add_extblock.py)
+adds the EXTBlock layer that Magic leaves out over rppd and rhigh, and the nSD layer over rhigh.
 `make layout-png` draws the pictures in doc/ with layout/render_png.py. Each drawn block has a
 configuration of its own in signoff/ (kind analog) that runs the kit's KLayout DRC, Magic
 extraction with a netgen match against the schematic, and one row on the block alone. The
-receiver's configuration simulates all four as their extracted netlists, capacitance only, with
+receiver's configuration simulates all seven as their extracted netlists, capacitance only, with
 the fingers of each device merged back into one instance and the shorted dummies dropped
 (scripts/reduce_netlist.tcl), which keeps the whole-receiver runs within CI's time.
-Bias, window and offload are still schematics with estimated wire loads.
 
 | Block | Size (um) | Matching | DRC errors | LVS | Own row, limit | Figure at the four corners | Picture |
 |---|---|---|---|---|---|---|---|
-| tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | 36.1 to 43.9 fF | doc/tia_core.png |
-| tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | 149.5 to 149.6 uA | doc/tia_loads.png |
-| cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | 15.22 to 15.36 uA | doc/cmfb.png |
-| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 3.98 to 5.47 MHz | doc/servo.png |
+| tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | TIA_CORE fF | doc/tia_core.png |
+| tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | TIA_LOADS uA | doc/tia_loads.png |
+| cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | CMFB uA | doc/cmfb.png |
+| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments, the sink's held-off copy beside the sink | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | SERVO MHz | doc/servo.png |
+| offload | 155.0 x 53.2 | units, inn dummies and reference copies as one array with the reference at its centre, mirror-image inp and inn drain lines | 0 | match | inp less inn capacitance at code 0, at most 1 fF | OFFLOAD fF | doc/offload.png |
+| window | 44.7 x 75.0 | comparator pairs and mirrors in common-centroid quads, the residual filter's rhigh a serpentine of 9 segments beside its MIM | 0 | match | residual filter time constant, 0.8 to 2.04 us | WINDOW us | doc/window.png |
+| bias | 134.4 x 91.3 | the 10:3:13 window-limit mirror as one interdigitated row, XRlo and XRhi in the same 28 um segments as Rs | 0 | match | ready delay after en rises, 6.5 to 11 us | BIAS us | doc/bias.png |
 
 The sizes, DRC and LVS results and row figures come from the blocks' configurations in the
-clean-clone CI run at commit 9611872, on Magic's extraction of each block alone. The block rows
-come from the limits the plan sets for each block: the 50 fF that the bandwidth
-budget allows Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb
-(within 5%), and the integrator's gm_err/(2 pi Cint), which the stretch window of the low
-cut-off bounds to 2.35 to 9.4 MHz through Rt/(n Rs) near 0.085.
+clean-clone CI run at commit CICOMMIT, on Magic's extraction of each block alone. The block rows
+come from the limits the plan sets for each block: the 50 fF that the bandwidth budget allows
+Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb (within 5%), the
+integrator's gm_err/(2 pi Cint), which the stretch window of the low cut-off bounds to 2.35 to
+9.4 MHz through Rt/(n Rs) near 0.085, 1 fF of input imbalance (0.66 mV/V of vpd ripple into the
+21 kOhm input impedance at 5 MHz, against our 3 mV/V), the residual filter's time constant
+between the ripple budget (at least 0.8 us) and settling within 2% in the eight clocks before a
+decision (at most 2.04 us), and the wake table's 7 to 10 us of ready delay widened by the
+corners' spread (6.5 to 11 us).
 
 The routes between blocks are not drawn, so their estimated loads stay in the routes subcircuit
-of nislume_analog, and a drawn leaf drops only the estimates of its own wiring. inp carries 50 fF
-of estimated route load in all, 30 fF there and 20 fF in the tia level, besides what the
-extraction of the core and the servo puts on it.
+of nislume_analog, and each drawn leaf has dropped the estimates of its own wiring. inp and inn
+each carry 50 fF of estimated route load, besides what the extractions of the core, the offload
+and the servo put on them. The servo's held-off copy of its sink sits on inn, so both inputs see
+the same drain.
 
 ## Repository
 
@@ -222,7 +246,7 @@ extractions with merged fingers under build/reduced (through `signoff extract`),
 `make layout-png` draws their pictures in doc/. `make model` compiles the behavioural model, `make flow` takes the controller through the
 flow into build/flow, and `make plots RUN=FOLDER` draws the datasheet's plots from the folder of a
 finished sign-off run (build/signoff/nislume by default). `make crossings` and `make mismatch` run the longer records outside CI (see
-doc/crossings.rst).
+doc/crossings.rst), and `make wake` the analog blocks' wake-up deck at the four corners.
 
 `make check` runs both, and is what CI runs. `signoff sim signoff/nislume.toml BENCH --corner
 CORNER` runs one bench at one corner while designing, and `signoff sim benches/blocks.toml BENCH`
