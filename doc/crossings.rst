@@ -711,15 +711,15 @@ bench's first_span_ripple_na, rides on it. The margin is (trip mean - 1.0 uA - r
      - 1.310
      - 46.3
      - 1.203
-     - SLOWCOLD
-     - SCM
+     - 56.1
+     - 5.5
    * -
      - slow_hot
      - 1.297
      - 41.0
      - 1.202
-     - SLOWHOT
-     - SHM
+     - 60.0
+     - 5.8
    * -
      - fast_cold
      - 1.323
@@ -730,8 +730,9 @@ bench's first_span_ripple_na, rides on it. The margin is (trip mean - 1.0 uA - r
 
 Sigma is the standard deviation of the 60 samples. The ripple before comes from the function
 bench at tt on four drawn leaves with the 2 MOhm filter (commit 13964c5); the others from the
-function bench without mismatch on the seven drawn leaves (CIRUN). With mismatch the ripple was
-76 to 90 nA over the five tt samples above, which leaves 4.8 sigma at tt for the largest.
+function bench without mismatch on the seven drawn leaves, in the clean-clone CI runs at commits
+079e2d5 and 9ad5526, which gave the same figures. With mismatch the ripple was 76 to 90 nA over
+the five tt samples above, which leaves 4.8 sigma at tt for the largest.
 
 The receiver's mismatch run shows what the block-level run leaves out. The window reads the
 sink's current, and the sink carries the residual less whatever DC current the offsets of the

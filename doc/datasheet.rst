@@ -8,7 +8,7 @@ through an rppd-degenerated nMOS sink, and fifteen static offload steps of 0.5 u
 4-bit controller, keep the sink's residual between 0.3 and 1.3 uA. The low cut-off therefore stays
 near 0.4 MHz from 0.5 to 5 uA of ambient light, where a plain servo loop moves it about ninefold.
 
-Every figure here comes from the clean-clone CI run at commit CICOMMIT on 8 cores (the run we call
+Every figure here comes from the clean-clone CI run at commit 9ad5526 on 8 cores (the run we call
 the release run below), and all but the drawn blocks' own rows come from its sign-off run of the
 receiver, `signoff run signoff/nislume.toml`, unless a table names another run. In that run all
 seven analog leaves are netlists extracted from their layouts: the transimpedance core (input
@@ -123,86 +123,86 @@ is the controller's RTL and routed is the controller after the kit's flow.
      - Source
    * - transimpedance at 3 MHz (kOhm)
      - at least 17
-     - 21.40
-     - 19.26
+     - 21.66
+     - 19.51
      - fast_cold
      - drawn
    * - upper -3 dB frequency (MHz)
      - at least 10
-     - 39.5
-     - 35.5
+     - 37.4
+     - 33.8
      - slow_hot
      - drawn
    * - transimpedance loop phase margin (deg)
      - at least 45
-     - 76.4
-     - 75.0
+     - 76.6
+     - 75.2
      - slow_cold
      - drawn
    * - common-mode loop phase margin (deg)
      - at least 45
-     - 63.1
-     - 62.4
+     - 63.2
+     - 62.5
      - fast_cold
      - drawn
    * - rejection loop phase margin (deg)
      - at least 45
-     - 88.8
-     - 88.3
+     - 89.5
+     - 89.2
      - fast_cold
      - drawn
    * - input noise at 5 MHz, 5 uA offloaded (pA/rtHz, .noise estimate)
      - at most 4 (stretch 3)
      -
-     - 1.98
+     - 1.99
      - slow_hot
      - drawn
    * - low cut-off at 0.5, 2 and 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.386
-     - 0.314
+     - 0.411
+     - 0.332
      - slow_hot, 0.5 uA
      - drawn
    * - low cut-off at 0.5, 2 and 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
-     - 0.450
-     - 0.548
-     - fast_cold, 2 uA
+     - 0.490
+     - 0.599
+     - fast_cold, 5 uA
      - drawn
    * - low cut-off over the sweep 0.5 to 5 uA, lowest (MHz)
      - at least 0.1 (stretch 0.2)
-     - 0.385
-     - 0.279
+     - 0.358
+     - 0.289
      - slow_hot
      - model
    * - low cut-off over the sweep 0.5 to 5 uA, highest (MHz)
      - at most 1 (stretch 0.8)
-     - 0.424
-     - 0.513
+     - 0.464
+     - 0.564
      - fast_cold
      - model
    * - model against transistors, low cut-off at 2 uA (%)
      - at most 20
-     - 5.9
-     - 6.5
+     - 8.1
+     - 8.9
      - fast_cold
      - model and drawn
    * - output offset at 5 uA, 20 mismatch samples (mV)
      - at most 20
      -
-     - 5.65
+     - 9.24
      - tt
      - drawn
    * - avdd current, photocurrent excluded (uA)
      - at most 320
-     - 274.9
+     - 272.7
      -
      - tt
      - drawn
    * - start-up from avdd at 90% (us)
      - at most 50
-     - 5.9
-     - 6.9
+     - 6.2
+     - 7.3
      - slow_hot
      - drawn
    * - 4-PPM errors at 4 Mb/s over a rising and a falling ambient
@@ -216,6 +216,12 @@ is the controller's RTL and routed is the controller after the kit's flow.
      - 0
      - 0
      - every corner
+     - drawn
+   * - differential output per volt on vpd at 5 MHz, code 2 and 2 uA (mV/V, our own row)
+     - at most 3
+     - 2.64
+     - 2.78
+     - fast_cold
      - drawn
    * - controller testbench failures
      - 0
@@ -248,8 +254,11 @@ is the controller's RTL and routed is the controller after the kit's flow.
      -
      - routed
 
-The 4-PPM eye at the decision points is 30.5 mV at tt and 24.7 mV at fast_cold, the smallest of the
-four corners. Both flow slacks are hold slacks. In the flow runs made while its script was
+The 4-PPM eye at the decision points is 29.1 mV at tt and 22.9 mV at fast_cold, the smallest of the
+four corners. The vpd row puts 1 V of AC on the photodiode return in an .ac of the receiver with
+code 2 held and 2 uA (benches/ripple.sp); the same deck prints 3.3 to 5.8 mV/V for ripple on
+avdd, which has no row. On the four first drawn leaves, before the inputs were balanced, the same
+deck gave 8.9 to 10.8 mV/V (circuits of commit 13964c5). Both flow slacks are hold slacks. In the flow runs made while its script was
 written, the setup slack was 7.6 to 7.8 ns against the 1 us period.
 
 The offset row takes the worse of the two codes that the controller settles to at 5 uA (8 and 9),
@@ -267,7 +276,7 @@ gate line are pulled to vss, and the dvdd inverters' gates are held at a rail. T
 photocurrent then flows through Rf2 and Rf1 to vss, and both outputs sit near vss. The
 controller holds its code while ready is low, and the clock may stop. When en rises, the
 references recover in 2.0 to 4.9 us and the offload gate line in 7.5 to 12.5 us (`make wake` at
-the four corners at commit ba4af5b, every block as its schematic), ready rises 7.8 to 9.3 us after
+the four corners at commit ba4af5b, every block as its schematic), ready rises 8.4 to 9.8 us after
 en, and the controller takes
 no decision for a full dwell after that (18 to 22 us after en), by which time the offload gate
 line has settled. An en pulse that is too short to discharge the ready delay leaves every block
@@ -295,8 +304,8 @@ held low and raises en at 25 us.
    * - avdd current, en low after running (uA)
      - at most 1
      - 0.018
-     - 0.086
-     - 0.0043
+     - 0.087
+     - 0.0045
      - 0.028
    * - dvdd current, en low after running (uA)
      - at most 1
@@ -306,16 +315,16 @@ held low and raises en at 25 us.
      - 0.015
    * - wake-up, differential output within 3 mV (us)
      - at most 20
-     - 4
+     - 2
      - 4
      - 4
      - 4
    * - ready after en rises (us)
      -
-     - 8.5
-     - 8.5
-     - 9.3
-     - 7.8
+     - 9.1
+     - 9.0
+     - 9.8
+     - 8.4
    * - code moves from en falling
      - 0
      - 0
@@ -330,16 +339,16 @@ held low and raises en at 25 us.
      - 0
    * - 4-PPM eye after the wake (mV)
      -
-     - 31.1
-     - 35.6
-     - 37.3
-     - 25.2
+     - 28.7
+     - 33.7
+     - 35.3
+     - 22.5
    * - avdd current, avdd ramped with en low (uA)
      - at most 1
-     - 0.00028
-     - 0.00016
-     - 0.00040
-     - 0.00044
+     - 0.00054
+     - 0.00046
+     - 0.00074
+     - 0.00065
    * - dvdd current, avdd ramped with en low (uA)
      - at most 1
      - 0.028
@@ -354,19 +363,20 @@ held low and raises en at 25 us.
      - 0
    * - ready after en rises, from the en-low ramp (us)
      - at most 50
-     - 8.5
-     - 8.5
-     - 9.3
-     - 7.8
+     - 9.1
+     - 9.0
+     - 9.8
+     - 8.3
 
 Layout
 ------
 
-Four leaves are drawn: the transimpedance core (tia_core), its loads (tia_loads), the cmfb and the
-servo. Each has a sign-off configuration of its own that runs the kit's DRC, an LVS match against
-its schematic and one row on the extracted block alone at the four corners. The figures below
-come from those configurations in the release run. The pictures are drawn by
-layout/render_png.py through `make layout-png`.
+All seven analog leaves are drawn: the transimpedance core (tia_core), its loads (tia_loads), the
+cmfb, the servo, the offload, the window and the bias. Each has a sign-off configuration of its
+own that runs the kit's DRC, an LVS match against its schematic and one row on the extracted
+block alone at the four corners. The figures below come from those configurations in the
+release run. The pictures are drawn by layout/render_png.py through `make layout-png`. The
+routes between the leaves are not drawn yet.
 
 .. list-table:: Drawn blocks (release run)
    :header-rows: 1
@@ -418,10 +428,47 @@ layout/render_png.py through `make layout-png`.
      - match
      - integrator unity-gain frequency, gm_err/(2 pi Cint) (MHz)
      - 2.35 to 9.4
-     - 4.70
-     - 4.31
-     - 3.98
-     - 5.47
+     - 4.86
+     - 4.45
+     - 4.11
+     - 5.68
+   * - offload
+     - 155.0 x 53.2
+     - 0
+     - match
+     - capacitance of inp less that of inn at code 0, at 1 MHz (fF)
+     - at most 1
+     - 0.096
+     - 0.096
+     - 0.096
+     - 0.096
+   * - window
+     - 44.7 x 75.0
+     - 0
+     - match
+     - residual filter time constant, from the 63.2% point of filt (us)
+     - 0.8 to 2.04
+     - 1.39
+     - 1.93
+     - 1.69
+     - 1.05
+   * - bias
+     - 134.4 x 91.3
+     - 0
+     - match
+     - en rising to ready rising (us)
+     - 6.5 to 11
+     - 9.11
+     - 9.05
+     - 9.84
+     - 8.37
+
+The servo's row rose by 0.13 to 0.21 MHz against the first drawing (3.98 to 5.47 MHz), because
+its sink is now 5 um wide and vctl carries less of the sink's gate. The offload's limit is 1 fF because that
+much imbalance passes 0.66 mV/V of vpd ripple at 5 MHz into the 21 kOhm input, under the
+receiver's 3 mV/V. The window's limits come from the ripple budget (at least 0.8 us) and from
+settling within 2% in the eight clocks before a decision (at most 2.04 us). The bias's limits
+are the wake table's 7 to 10 us widened by the corners' spread.
 
 .. figure:: tia_core.png
 
@@ -439,8 +486,23 @@ layout/render_png.py through `make layout-png`.
 
 .. figure:: servo.png
 
-   servo. XM1 and XM2 are common centroid, XRD1 and XRD2 are interleaved, and Rs is a
-   serpentine of 14 equal segments.
+   servo. XM1 and XM2 are common centroid, XRD1 and XRD2 are interleaved, Rs is a serpentine of
+   14 equal segments, and the sink's held-off copy on inn sits beside the sink.
+
+.. figure:: offload.png
+
+   offload. The fifteen units, their inn dummies and the reference copies form one array with
+   the reference at its centre, and the inp and inn drain lines are mirror images.
+
+.. figure:: window.png
+
+   window. The comparator pairs and mirrors are common-centroid quads, and the residual filter's
+   rhigh is a serpentine of 9 segments beside its MIM.
+
+.. figure:: bias.png
+
+   bias. The 10:3:13 window-limit mirror is one interdigitated row, and XRlo and XRhi are drawn
+   in the same 28 um segments as Rs.
 
 Curves
 ------
@@ -451,16 +513,15 @@ run.
 .. figure:: plots/transimpedance.png
 
    Differential transimpedance at 2 uA with the code held at 2 at the four corners (ac bench,
-   drawn leaves). At 2 uA the controller settles to code 2 at tt and fast_cold and to code 3 at
-   the slow corners. The low roll-off is the servo's.
+   drawn leaves). At 2 uA the controller settles to code 2 at every corner. The low roll-off is the servo's.
 
 .. figure:: plots/cutoff.png
 
    Low cut-off against DC photocurrent over the model's sweep from 0.5 to 5 uA in 0.25 uA steps
    (model bench, up and back down at each corner), beside the model's variant of the reference
    design's plain loop at tt. The plain loop has a bare sink sized for 5 uA, no degeneration and
-   no offload, and its integrator is scaled to the same cut-off at 0.5 uA. It reaches 3.6 MHz at
-   5 uA (2.7 to 4.6 MHz over the corners).
+   no offload, and its integrator is scaled to the same cut-off at 0.5 uA. It reaches 3.8 MHz at
+   5 uA (3.0 to 5.0 MHz over the corners).
 
 .. figure:: plots/noise.png
 
@@ -477,7 +538,7 @@ run.
 .. figure:: plots/wake.png
 
    Power-down and wake-up at tt with 1.75 uA of ambient and 4-PPM data (start-up bench, drawn
-   leaves). en is low from 80 to 110 us. The code stays at 3 throughout, and ready rises 8.5 us
+   leaves). en is low from 80 to 110 us. The code stays at 3 throughout, and ready rises 9.1 us
    after en.
 
 Behavioural model
@@ -486,7 +547,7 @@ Behavioural model
 model/nislume.va describes the receiver's analog path as its equations: the transimpedance
 stage as Rt with a complex pole pair, the error amplifier as a transconductor with a current limit
 into Cint, the degenerated sink by an EKV law with its slope factor, fifteen offload units, the
-clamp follower, the 2 us residual filter that also loads vres, and the two window comparators as
+clamp follower, the residual filter that also loads vres (1.13 us at tt), and the two window comparators as
 smooth functions. model/nislume.spice runs it with the controller's RTL through d_cosim and Icarus.
 The model bench takes every parameter from block simulations at the corner. At tt these give:
 
@@ -500,19 +561,23 @@ The model bench takes every parameter from block simulations at the corner. At t
    * - rt
      - 20.8 kOhm
      - c_int
-     - 169 fF
+     - 162 fF
    * - f_pole, q_pole
-     - 38.7 MHz, 0.73
+     - 39.0 MHz, 0.71
      - r_s
      - 201 kOhm
    * - gm_err
-     - 6.08 uS
+     - 6.07 uS
      - n_sink
-     - 1.25
+     - 1.27
    * - i_unit
-     - 0.498 uA
+     - 0.493 uA
      - v_low, v_high
-     - 59.9, 219.4 mV
+     - 59.5, 258.1 mV
+
+The transistor figure comes from the model command's own deck: the receiver with code 2 held,
+the code that the controller settles to at 2 uA at every corner, and the cut-off bench's 0.1 uA
+test step. It agrees with the cut-off bench's own figure at 2 uA within 0.2%.
 
 .. list-table:: Low cut-off at 2 uA, model against transistors (release run)
    :header-rows: 1
@@ -522,21 +587,26 @@ The model bench takes every parameter from block simulations at the corner. At t
      - Model (MHz)
      - Error
    * - tt
-     - 0.450
-     - 0.423
-     - 5.9%
+     - 0.487
+     - 0.448
+     - 8.1%
    * - slow_cold
-     - 0.353
-     - 0.336
-     - 4.6%
+     - 0.431
+     - 0.405
+     - 6.1%
    * - slow_hot
-     - 0.318
-     - 0.298
-     - 6.4%
+     - 0.396
+     - 0.364
+     - 8.1%
    * - fast_cold
-     - 0.548
-     - 0.513
-     - 6.5%
+     - 0.597
+     - 0.544
+     - 8.9%
+
+The error grew from 4.6 to 6.5% on four drawn leaves. The transistors' cut-off rose by 0.04 to
+0.08 MHz (the slow corners then settled at code 3, and since then the sink is narrower, three
+more leaves are extracted and the record's time step is 20 ns),
+and the model's less; the cause of the difference was not isolated.
 
 Controller
 ----------

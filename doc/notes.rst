@@ -484,7 +484,8 @@ Whole receiver
   took 84 s against about 180 s. The flow now routes and runs the kit's DRC decks on 4 threads
   (the same slack and no violations), and the bias block's ready deck, which its own
   configuration runs at a lower priority, uses KLU and 20 ns steps (9.8449 against 9.8481 us at
-  slow_hot, 8 s against 36 s).
+  slow_hot, 8 s against 36 s). The third clean run took 27.8 minutes and 187 CPU
+  minutes (rows 1,450 s, faults 176 s).
 
 Controller
 ----------

@@ -38,7 +38,7 @@ level.
 All seven analog leaves are drawn: the transimpedance core (input pair, second stages and
 feedback networks), its loads, the cmfb, the servo, the offload, the window and the bias
 (section Layout). Every figure below comes from the sign-off run `signoff run
-signoff/nislume.toml` of the clean-clone CI run at commit CICOMMIT, with the seven drawn leaves
+signoff/nislume.toml` of the clean-clone CI run at commit 9ad5526, with the seven drawn leaves
 as their extracted netlists (capacitance only, the fingers of each device merged into one
 instance) and the routes between them as estimated wire loads. The corners are those of the
 specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C) and
@@ -60,12 +60,12 @@ their SPICE netlists. The last column gives the worst figure of the clean-clone 
 | low cut-off at 0.5, 2 and 5 uA, highest (MHz) | at most 1 (stretch 0.8) | 0.490 | 0.599 | fast_cold | drawn | 0.548 |
 | low cut-off over the 0.5 to 5 uA sweep, lowest (MHz) | at least 0.1 (stretch 0.2) | 0.358 | 0.289 | slow_hot | model | 0.279 |
 | low cut-off over the 0.5 to 5 uA sweep, highest (MHz) | at most 1 (stretch 0.8) | 0.464 | 0.564 | fast_cold | model | 0.513 |
-| model against transistors at 2 uA (%) | at most 20 | 8.0 | 9.0 | fast_cold | model, drawn | 6.5 |
+| model against transistors at 2 uA (%) | at most 20 | 8.1 | 8.9 | fast_cold | model, drawn | 6.5 |
 | output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 9.2 | | tt | drawn | 5.6 |
 | avdd current (uA) | at most 320 | 272.7 | | tt | drawn | 275 |
-| start-up after avdd at 90% (us) | at most 50 | STARTUP_TT | STARTUP_WORST | STARTUP_AT | drawn | 6.9 |
+| start-up after avdd at 90% (us) | at most 50 | 6.2 | 7.3 | slow_hot | drawn | 6.9 |
 | 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn | 0 |
-| 4-PPM eye (mV) | | EYE_TT | EYE_WORST | fast_cold | drawn | 24.7 |
+| 4-PPM eye (mV) | | 29.1 | 22.9 | fast_cold | drawn | 24.7 |
 | code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn | 0 |
 | differential output per volt on vpd at 5 MHz, code 2, 2 uA (mV/V) | at most 3 (ours) | 2.64 | 2.78 | fast_cold | drawn | 10.76 |
 | controller testbench failures | 0 | 0 | | | RTL, model | 0 |
@@ -79,10 +79,11 @@ the controller in Icarus or through d_cosim, and routed the controller after the
 flow. The vpd row is our own (benches/ripple.sp, an .ac with 1 V on the photodiode return); it
 had no bench at commit 9611872, and its four-leaf figure comes from the same deck run on the
 circuits of commit 13964c5 (8.9 to 10.8 mV/V). The same deck prints 3.3 to 5.8 mV/V for ripple
-on avdd, which has no row. The model's low cut-off at 2 uA is 6.0 to 9.0% below the transistors'
-at the four corners. Against four drawn leaves the cut-off rose by 0.02 to 0.05 MHz, mostly
-because the sink is now half as wide (design notes), and 0.35 to 0.6% of it comes from the
-cut-off record's 20 ns time steps, which brought CI back within its bounds.
+on avdd, which has no row. The model's low cut-off at 2 uA is 6.1 to 8.9% below the
+transistors' at the four corners, read with code 2 held, the code that the controller settles
+to there. Against four drawn leaves the cut-off rose by 0.02 to 0.05 MHz; at fast_cold the
+narrower sink alone raised the highest from 0.548 to 0.595 MHz (design notes), and 0.35 to 0.6%
+comes from the cut-off record's 20 ns time steps, which brought CI back within its bounds.
 
 The window's upper limit is now 1.3 uA instead of 1.1 uA (13 fingers in XMhi). A block-level
 mismatch run of its trip point (60 samples at each corner, outside CI) gives 4.3 to 5.8 sigma
@@ -139,7 +140,7 @@ so the receiver wakes without a new acquisition.
 | 0 | the level converter releases the references, the blocks start to recover |
 | 2.0 to 4.9 us | vbp, vbpc and the output common mode back within 2 mV, 2 mV and 10 mV (2.0 to 3.3, 2.8 to 4.9 and 2.1 to 2.7 us) |
 | 4 us | differential output within 3 mV of its final value (mean over four symbols) |
-| 7.8 to 9.3 us | ready rises (the ready delay restarts from zero at every wake) |
+| 8.4 to 9.8 us | ready rises (the ready delay restarts from zero at every wake) |
 | 7.5 to 12.5 us | offload gate line within 0.5% (about 5 pF of line) |
 | 18 to 22 us | first decision of the controller, clamp steps included (ready, two synchroniser clocks, a full dwell, one clock to register) |
 
@@ -159,17 +160,17 @@ and draw nothing, so the dvdd figures hold only the kit buffers and our level co
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| avdd current, en low after running (uA) | at most 1 | 0.018 | 0.086 | 0.0043 | 0.028 |
+| avdd current, en low after running (uA) | at most 1 | 0.018 | 0.087 | 0.0045 | 0.028 |
 | dvdd current, en low after running (uA) | at most 1 | 0.0042 | 0.0015 | 0.0022 | 0.015 |
-| wake-up, output within 3 mV (us) | at most 20 | 4 | 4 | 4 | 4 |
-| ready after en rises (us) | | 8.5 | 8.5 | 9.3 | 7.8 |
+| wake-up, output within 3 mV (us) | at most 20 | 2 | 4 | 4 | 4 |
+| ready after en rises (us) |  | 9.1 | 9.0 | 9.8 | 8.4 |
 | code moves from en falling | 0 | 0 | 0 | 0 | 0 |
 | 4-PPM errors from 20 us after en rises | 0 | 0 | 0 | 0 | 0 |
-| 4-PPM eye after the wake (mV) | | 31.1 | 35.6 | 37.3 | 25.2 |
-| avdd current, avdd ramped with en low (uA) | at most 1 | 0.00028 | 0.00016 | 0.00040 | 0.00044 |
+| 4-PPM eye after the wake (mV) |  | 28.7 | 33.7 | 35.3 | 22.5 |
+| avdd current, avdd ramped with en low (uA) | at most 1 | 0.00054 | 0.00046 | 0.00074 | 0.00065 |
 | dvdd current, avdd ramped with en low (uA) | at most 1 | 0.028 | 0.0078 | 0.011 | 0.078 |
 | ready while en is low | 0 | 0 | 0 | 0 | 0 |
-| ready after en rises, from the en-low ramp (us) | at most 50 | 8.5 | 8.5 | 9.3 | 7.8 |
+| ready after en rises, from the en-low ramp (us) | at most 50 | 9.1 | 9.0 | 9.8 | 8.3 |
 
 The wake-up time is read on the output's mean over each four symbols, so it comes in steps of
 2 us.
@@ -190,16 +191,16 @@ the fingers of each device merged back into one instance and the shorted dummies
 
 | Block | Size (um) | Matching | DRC errors | LVS | Own row, limit | Figure at the four corners | Picture |
 |---|---|---|---|---|---|---|---|
-| tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | TIA_CORE fF | doc/tia_core.png |
-| tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | TIA_LOADS uA | doc/tia_loads.png |
-| cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | CMFB uA | doc/cmfb.png |
-| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments, the sink's held-off copy beside the sink | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | SERVO MHz | doc/servo.png |
-| offload | 155.0 x 53.2 | units, inn dummies and reference copies as one array with the reference at its centre, mirror-image inp and inn drain lines | 0 | match | inp less inn capacitance at code 0, at most 1 fF | OFFLOAD fF | doc/offload.png |
-| window | 44.7 x 75.0 | comparator pairs and mirrors in common-centroid quads, the residual filter's rhigh a serpentine of 9 segments beside its MIM | 0 | match | residual filter time constant, 0.8 to 2.04 us | WINDOW us | doc/window.png |
-| bias | 134.4 x 91.3 | the 10:3:13 window-limit mirror as one interdigitated row, XRlo and XRhi in the same 28 um segments as Rs | 0 | match | ready delay after en rises, 6.5 to 11 us | BIAS us | doc/bias.png |
+| tia_core | 107.8 x 69.6 | pair in ABBA and BAAB rows with dummies, Rf segments interleaved, Cf in one common-centroid array | 0 | match | Cf2 with its wiring, at most 50 fF | 36.1 to 43.9 fF | doc/tia_core.png |
+| tia_loads | 50.8 x 51.6 | XM3P and XM3N interdigitated about XM3R, XM4 and XM6 pairs interdigitated, tail and cascode common centroid, dummies at every row end | 0 | match | tail current, at least 142.5 uA | 149.5 to 149.6 uA | doc/tia_loads.png |
+| cmfb | 73.5 x 65.7 | XMA, XMB and their tails common centroid, XRSP and XRSN interleaved, XCSP and XCSN side by side | 0 | match | avdd current, 14.25 to 15.75 uA | 15.22 to 15.36 uA | doc/cmfb.png |
+| servo | 62.2 x 70.9 | XM1 and XM2 common centroid, XRD1 and XRD2 interleaved, XM3 and XM4 common centroid, Rs a serpentine of 14 equal segments, the sink's held-off copy beside the sink | 0 | match | integrator unity gain, 2.35 to 9.4 MHz | 4.11 to 5.68 MHz | doc/servo.png |
+| offload | 155.0 x 53.2 | units, inn dummies and reference copies as one array with the reference at its centre, mirror-image inp and inn drain lines | 0 | match | inp less inn capacitance at code 0, at most 1 fF | 0.096 fF | doc/offload.png |
+| window | 44.7 x 75.0 | comparator pairs and mirrors in common-centroid quads, the residual filter's rhigh a serpentine of 9 segments beside its MIM | 0 | match | residual filter time constant, 0.8 to 2.04 us | 1.05 to 1.93 us | doc/window.png |
+| bias | 134.4 x 91.3 | the 10:3:13 window-limit mirror as one interdigitated row, XRlo and XRhi in the same 28 um segments as Rs | 0 | match | ready delay after en rises, 6.5 to 11 us | 8.37 to 9.84 us | doc/bias.png |
 
 The sizes, DRC and LVS results and row figures come from the blocks' configurations in the
-clean-clone CI run at commit CICOMMIT, on Magic's extraction of each block alone. The block rows
+clean-clone CI run at commit 9ad5526, on Magic's extraction of each block alone. The block rows
 come from the limits the plan sets for each block: the 50 fF that the bandwidth budget allows
 Cf2, the 150 uA tail (less 5%) behind the pair's gm, the 15 uA of the cmfb (within 5%), the
 integrator's gm_err/(2 pi Cint), which the stretch window of the low cut-off bounds to 2.35 to
@@ -258,16 +259,18 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 row of the specification at its corners. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The receiver's configuration starts first, and the four drawn blocks' own configurations follow
-one after another beside it at a lower priority. A clean-clone run of .ci/run at commit 9611872
-on this machine (8 cores) took 24.7 minutes of wall time and 147 CPU minutes (user and system),
-against our bounds of 30 minutes on 8 cores and 200 CPU minutes, with only a minute of test runs
-beside it at its start. The receiver's rows took 1,175 s and its faults 282 s after them, most of
-that the Cint fault's four model runs. With the core alone drawn, the run at commit 6e1c0bd took
-22.7 minutes and 134 CPU minutes (rows 1,076 s, faults 279 s), with other jobs on the machine for
-its last 15 minutes. The drawn leaves made each whole-receiver run costlier: with every
-finger extracted as a device of its own, CI took 30.9 minutes and 210 CPU minutes. The
-receiver's configuration therefore simulates the extractions with each device's fingers merged
-(design notes), and the long transient benches run on KLU. The locked limits list the function
-and start-up rows first, so those eight runs start together. The same machine has run the same
-work up to 1.7 times slower.
+The receiver's configuration starts first, and the seven drawn blocks' own configurations follow
+one after another beside it at a lower priority. A clean-clone run of .ci/run at commit 9ad5526
+on this machine (8 cores) took 27.8 minutes of wall time and 187 CPU minutes (user and system),
+against our bounds of 30 minutes on 8 cores and 200 CPU minutes, with nothing else running. The
+receiver's rows took 1,450 s and its faults 176 s after them. With the four first leaves drawn,
+the run at commit 9611872 took 24.7 minutes and 147 CPU minutes. The three new extractions made
+every whole-receiver run costlier, and the first two clean runs with all seven leaves drawn took
+34.6 and 32.6 minutes and 209 and 204 CPU minutes. The supply, cut-off and model decks then took
+longer time steps where their records hold no data, the model's transistor deck holds its code
+instead of acquiring it, and the controller's flow, the last run to start, routes on 4 threads
+(design notes). With every finger extracted as a device of its own, CI would take far longer, so
+the receiver's configuration simulates the extractions with each device's fingers merged, and
+the long transient benches run on KLU. The locked limits list the function and start-up rows
+first, so those eight runs start together. The same machine has run the same work up to 1.7
+times slower.
