@@ -84,15 +84,6 @@ proc strip_out {name k net} {
     pin $x_pin $y $net
 }
 
-proc ring_tie {name k} {
-    set x [fet_strip $name $k]
-    set side [expr {$k == 0 ? -1 : 1}]
-    set half [expr {[fet_value $name w] / 2.0 - 0.07}]
-    set cy [fet_value $name cy]
-    set ring [expr {[fet_value $name cx] + $side * ([fet_value $name ring_x] + 0.16)}]
-    rect metal1 [expr {$x - $side * 0.13}] [expr {$cy - $half}] $ring [expr {$cy + $half}]
-}
-
 proc gate_pin {name net} {
     set nf [fet_value $name nf]
     if {$nf == 1} {
@@ -152,7 +143,7 @@ proc wire_fet {name strips gate body} {
     set k 0
     foreach net $strips {
         if {$net eq $body && ($k == 0 || $k == $nf)} {
-            ring_tie $name $k
+            fet_ring_tie $name $k
         } elseif {$nf == 1} {
             strip_out $name $k $net
         } else {

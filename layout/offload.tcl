@@ -41,14 +41,6 @@ proc column_x {i} {
     return [expr {$x0 + $i * $pitch}]
 }
 
-proc hline {layer x1 x2 y {width 0.4}} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
-proc vline {layer x y1 y2 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-}
-
 # COLUMN PARTS
 # A turned unit has its drain strip 5.19 above its centre and its source strip as far
 # below, Metal2 gate bars 0.72 either side and its ring 1.09 either side. A switch has
@@ -57,7 +49,7 @@ proc drain_up {x y_line} {
     global y_unit
     set y [expr {$y_unit + 5.19}]
     via via1 $x $y 0.6 0.2 0.03
-    vline metal2 $x $y $y_line 0.3
+    vwire metal2 $x $y $y_line 0.3
     via via2 $x $y_line 0.2 0.2 0.1
 }
 
@@ -74,10 +66,10 @@ proc source_link {x} {
     set y_jog [snap [expr {($y_switch + 2.365 + $y_strip) / 2.0}]]
     set x_drop [expr {$x - 0.85}]
     via via1 $x $y_strip 0.6 0.2 0.03
-    vline metal2 $x [expr {$y_jog - 0.15}] $y_strip 0.3
-    hline metal2 [expr {$x_drop - 0.15}] [expr {$x + 0.15}] $y_jog 0.3
-    vline metal2 $x_drop [expr {$y_switch - 0.15}] [expr {$y_jog + 0.15}] 0.3
-    hline metal2 [expr {$x_drop - 0.15}] [expr {$x - 0.285}] $y_switch 0.66
+    vwire metal2 $x [expr {$y_jog - 0.15}] $y_strip 0.3
+    hwire metal2 [expr {$x_drop - 0.15}] [expr {$x + 0.15}] $y_jog 0.3
+    vwire metal2 $x_drop [expr {$y_switch - 0.15}] [expr {$y_jog + 0.15}] 0.3
+    hwire metal2 [expr {$x_drop - 0.15}] [expr {$x - 0.285}] $y_switch 0.66
     via via1 [expr {$x - 0.415}] $y_switch 0.2 0.6 0.03
 }
 
@@ -94,7 +86,7 @@ proc switch_gate_tie {x} {
 
 proc switch_gate_stub {x y} {
     global y_switch
-    vline metal2 $x $y [expr {$y_switch - 2.22}] 0.3
+    vwire metal2 $x $y [expr {$y_switch - 2.22}] 0.3
 }
 
 # COLUMNS
@@ -174,22 +166,22 @@ set inp_west [tcl::mathfunc::min {*}$track_x(inp,left)]
 set inp_east [tcl::mathfunc::max {*}$track_x(inp,right)]
 set inn_west [tcl::mathfunc::min {*}$track_x(inn,left)]
 set inn_east [tcl::mathfunc::max {*}$track_x(inn,right)]
-hline metal3 [expr {$inp_west - 0.2}] [expr {$centre - 1.0}] $y_a
-hline metal3 [expr {$centre + 1.0}] [expr {$inp_east + 0.2}] $y_b
-hline metal3 [expr {$inn_west - 0.2}] [expr {$centre + 0.4}] $y_b
-hline metal3 $centre [expr {$inn_east + 0.2}] $y_a
+hwire metal3 [expr {$inp_west - 0.2}] [expr {$centre - 1.0}] $y_a
+hwire metal3 [expr {$centre + 1.0}] [expr {$inp_east + 0.2}] $y_b
+hwire metal3 [expr {$inn_west - 0.2}] [expr {$centre + 0.4}] $y_b
+hwire metal3 $centre [expr {$inn_east + 0.2}] $y_a
 
 via via3 [expr {$centre - 1.0}] $y_a 0.4 0.4
-vline metal4 [expr {$centre - 1.0}] $y_a $y_b 0.6
-hline metal4 [expr {$centre - 1.3}] [expr {$centre + 1.3}] $y_b 0.6
+vwire metal4 [expr {$centre - 1.0}] $y_a $y_b 0.6
+hwire metal4 [expr {$centre - 1.3}] [expr {$centre + 1.3}] $y_b 0.6
 via via3 [expr {$centre + 1.0}] $y_b 0.4 0.4
-vline metal3 [expr {$centre + 0.2}] [expr {$y_a - 0.2}] [expr {$y_b + 0.2}]
+vwire metal3 [expr {$centre + 0.2}] [expr {$y_a - 0.2}] [expr {$y_b + 0.2}]
 
 # both leave north on Metal4, 3 um either side of the centre
 foreach net {inn inp} side {-1 1} {
     set x [expr {$centre + $side * 3.0}]
     via via3 $x $y_b 0.4 0.4
-    vline metal4 $x $y_b $y_top
+    vwire metal4 $x $y_b $y_top
     set port_x($net) $x
 }
 
@@ -201,28 +193,28 @@ set x_feed [expr {$x_zero + 5.1}]
 
 place sg13_hv_nmos XMZ $x_zero $y_switch $zero_params
 via via1 [expr {$x_zero - 0.44}] $y_switch 0.2 0.3 0.03
-hline metal2 [expr {$x_zero - 1.45}] [expr {$x_zero - 0.44}] $y_switch 0.3
-vline metal2 [expr {$x_zero - 1.3}] [expr {$y_switch - 0.15}] $y_g0 0.3
+hwire metal2 [expr {$x_zero - 1.45}] [expr {$x_zero - 0.44}] $y_switch 0.3
+vwire metal2 [expr {$x_zero - 1.3}] [expr {$y_switch - 0.15}] $y_g0 0.3
 via via2 [expr {$x_zero - 1.3}] $y_g0 0.2 0.2 0.1
 rect metal1 [expr {$x_zero + 0.31}] [expr {$y_switch - 0.36}] [expr {$x_zero + 0.95}] [expr {$y_switch + 0.36}]
-vline metal2 $x_zero 0.0 [expr {$y_switch - 0.72}] 0.3
+vwire metal2 $x_zero 0.0 [expr {$y_switch - 0.72}] 0.3
 
 place sg13_hv_pmos XMfeed $x_feed $y_switch $feed_params
 rect nwell [expr {$x_feed - 2.47}] [expr {$y_switch - 2.32}] [expr {$x_feed + 2.47}] [expr {$y_switch + 2.32}]
 via via1 [expr {$x_feed - 1.19}] $y_switch 0.2 0.6 0.03
-hline metal2 [expr {$x_feed - 2.35}] [expr {$x_feed - 1.19}] $y_switch 0.3
-vline metal2 [expr {$x_feed - 2.2}] [expr {$y_switch - 0.15}] $y_g0 0.3
+hwire metal2 [expr {$x_feed - 2.35}] [expr {$x_feed - 1.19}] $y_switch 0.3
+vwire metal2 [expr {$x_feed - 2.2}] [expr {$y_switch - 0.15}] $y_g0 0.3
 via via2 [expr {$x_feed - 2.2}] $y_g0 0.2 0.2 0.1
 rect metal1 [expr {$x_feed + 1.06}] [expr {$y_switch - 0.85}] [expr {$x_feed + 1.7}] [expr {$y_switch + 0.85}]
-vline metal2 $x_feed 0.0 [expr {$y_switch - 1.18}] 0.3
+vwire metal2 $x_feed 0.0 [expr {$y_switch - 1.18}] 0.3
 
 # avdd from the ring's east side down to the reference switches' gate line
 set x_avdd [expr {$x_feed + 2.08}]
 rect metal1 [expr {$x_feed + 1.78}] [expr {$y_switch - 0.25}] [expr {$x_feed + 2.28}] [expr {$y_switch + 0.25}]
 via via1 $x_avdd $y_switch 0.2 0.3 0.05
-vline metal2 $x_avdd 0.0 $y_switch 0.3
+vwire metal2 $x_avdd 0.0 $y_switch 0.3
 via via2 $x_avdd $y_avdd 0.2 0.2 0.1
-hline metal3 [expr {[column_x 16] - 0.3}] [expr {$x_avdd + 0.3}] $y_avdd 0.5
+hwire metal3 [expr {[column_x 16] - 0.3}] [expr {$x_avdd + 0.3}] $y_avdd 0.5
 
 # GATE LINE FILTER
 # XRf as a serpentine of five segments from g0 at the south-west head to g at the
@@ -239,16 +231,16 @@ for {set k 0} {$k < 5} {incr k} {
     }
     if {$k < 4} {
         set y [expr {$k % 2 ? $res_south : $res_north}]
-        hline metal2 [expr {$x - 0.2}] [expr {$x + $res_pitch + 0.2}] $y
+        hwire metal2 [expr {$x - 0.2}] [expr {$x + $res_pitch + 0.2}] $y
     }
 }
 set x_res_end [expr {$x_res + 4 * $res_pitch}]
 
-hline metal3 [expr {[column_x 16] - 1.0}] [expr {$x_res + 0.2}] $y_g0
+hwire metal3 [expr {[column_x 16] - 1.0}] [expr {$x_res + 0.2}] $y_g0
 via via2 $x_res $res_south 0.2 0.2 0.1
-vline metal3 $x_res [expr {$res_south - 0.2}] [expr {$y_g0 + 0.2}]
+vwire metal3 $x_res [expr {$res_south - 0.2}] [expr {$y_g0 + 0.2}]
 via via2 $x_res_end $res_north 0.2 0.2 0.1
-vline metal3 $x_res_end [expr {$y_g - 0.2}] [expr {$res_north + 0.2}]
+vwire metal3 $x_res_end [expr {$y_g - 0.2}] [expr {$res_north + 0.2}]
 
 # XCf with both plates' tabs to the west, the top plate's on TopMetal1 at the g line.
 # The generator stops at 30 um a side, so its limit is the side drawn.
@@ -262,7 +254,7 @@ rect metal5 [expr {$cap_west - 2.3}] [expr {$y_g - 0.82}] [expr {$cap_west - 0.5
 via via5 [expr {$cap_west - 0.95}] $y_g 0.62 0.62 0.0
 via via4 [expr {$cap_west - 1.85}] $y_g 0.4 0.4
 via via3 [expr {$cap_west - 1.85}] $y_g 0.4 0.4
-hline metal3 [expr {[column_x 1] - 1.0}] [expr {$cap_west - 1.55}] $y_g
+hwire metal3 [expr {[column_x 1] - 1.0}] [expr {$cap_west - 1.55}] $y_g
 
 set y_plate [expr {$y_switch - 0.9}]
 rect metal5 [expr {$cap_west - 2.3}] [expr {$y_plate - 0.9}] $cap_west [expr {$y_plate + 0.9}]
@@ -275,8 +267,8 @@ set x_vss [expr {$x_east + 0.6}]
 via via1 $x_vss $y_plate 0.2 0.2 0.1
 via via2 $x_vss $y_plate 0.2 0.2 0.1
 via via3 $x_vss $y_plate 0.4 0.4 0.1
-vline metal2 $x_vss 0.0 $y_plate 0.3
-hline metal4 [expr {$x_vss - 0.3}] [expr {$cap_west - 1.55}] $y_plate 0.6
+vwire metal2 $x_vss 0.0 $y_plate 0.3
+hwire metal4 [expr {$x_vss - 0.3}] [expr {$cap_west - 1.55}] $y_plate 0.6
 
 # PORTS
 set index 1
