@@ -31,7 +31,8 @@ save v(outp) v(outn) v(marker) v(code0) v(code1) v(code2) v(code3)
 optran 0 0 0 20n 40u 0
 * Steps of 20 ns at most, a thirteenth of the decay's time constant at the highest cut-off. The
 * record holds no data. Against 5 ns steps the cut-off read 0.35% higher at tt (2 uA) and slow_hot
-* (5 uA) and 0.57% higher at fast_cold (5 uA), and the runs took a third less time.
+* (5 uA) and 0.57% higher at fast_cold (5 uA). Side by side at slow_hot (5 uA) the run took 197 s
+* against 286 s; in full CI runs, with every core busy, the gain was smaller.
 tran 20n $&stop_time
 let output = v(outp) - v(outn)
 * code pins are rail to rail on dvdd, so 0.5 V is a safe threshold at every corner
