@@ -56,8 +56,10 @@ Ports
    * - ibias
      - input
      - avdd
-     - 10 uA reference into a diode-connected pMOS, sunk by the host's current source; draws
-       nothing while en is low
+     - 10 uA reference into a diode-connected pMOS, sunk by the host through an nMOS current
+       mirror to vss or any other sink that cannot pull the pin below vss. Only with such a sink
+       does the pin draw nothing while en is low. An ideal current source pulls it below vss,
+       which turns the power-down switch on, and the reference current keeps flowing.
    * - en
      - input
      - dvdd
@@ -199,7 +201,7 @@ is the controller's RTL and routed is the controller after the kit's flow.
      -
      - tt
      - drawn
-   * - start-up from avdd at 90% (us)
+   * - ready after avdd at 90%, avdd ramped from 0 in 5 us (us)
      - at most 50
      - 6.2
      - 7.3
@@ -254,6 +256,10 @@ is the controller's RTL and routed is the controller after the kit's flow.
      -
      - routed
 
+The start-up row is read on the start-up bench, whose avdd ramps from 0 to full in 5 us with
+dvdd already up. The ready delay starts once avdd passes the supply detector's 2.1 to 2.5 V, so a
+faster ramp gives a longer time from 90% and a slower one a shorter time.
+
 The 4-PPM eye at the decision points is 29.1 mV at tt and 22.9 mV at fast_cold, the smallest of the
 four corners. The vpd row puts 1 V of AC on the photodiode return in an .ac of the receiver with
 code 2 held and 2 uA (benches/ripple.sp); the same deck prints 3.3 to 5.8 mV/V for ripple on
@@ -269,27 +275,26 @@ mismatch notes (doc/crossings.rst).
 Power-down
 ----------
 
-en low powers the receiver down. The bias block opens its reference path, so the ibias pin draws
-no current, lifts vbp and vbpc to avdd and discharges the ready delay, so ready falls within
-about 20 ns. Once ready has fallen the other blocks go down: d1p and d1n, vctl and the offload
-gate line are pulled to vss, and the dvdd inverters' gates are held at a rail. The ambient
-photocurrent then flows through Rf2 and Rf1 to vss, and both outputs sit near vss. The
-controller holds its code while ready is low, and the clock may stop. When en rises, the
-references recover in 2.0 to 4.9 us and the offload gate line in 7.5 to 12.5 us (`make wake` at
-the four corners at commit ba4af5b, every block as its schematic), ready rises 8.4 to 9.8 us after
-en, and the controller takes
-no decision for a full dwell after that (18 to 22 us after en), by which time the offload gate
-line has settled. An en pulse that is too short to discharge the ready delay leaves every block
-running (pd_pulse block bench, 2 to 10 ns at tt and slow_cold).
+en low powers the receiver down. The bias block opens its reference path to ibias, lifts vbp and
+vbpc to avdd and discharges the ready delay, so ready falls within about 20 ns. Once ready has
+fallen the other blocks go down: d1p and d1n, vctl and the offload gate line are pulled to vss, and
+the dvdd inverters' gates are held at a rail. The ambient photocurrent then flows through Rf2 and
+Rf1 to vss, and both outputs sit near vss. The controller holds its code while ready is low, and the
+clock may stop. When en rises, the references recover in 2.0 to 4.9 us and the offload gate line in
+7.5 to 12.5 us (`make wake` at the four corners at commit ba4af5b, every block as its schematic),
+ready rises 8.4 to 9.8 us after en, and the controller takes no decision for a full dwell after that
+(18 to 22 us after en), by which time the offload gate line has settled. An en pulse that is too
+short to discharge the ready delay leaves every block running (pd_pulse block bench, 2 to 10 ns at
+tt and slow_cold).
 
-The start-up bench continues after its acquisition: 1.75 uA of ambient with 4-PPM data at
-4 Mb/s settles at code 3, en is low from 80 to 110 us, and the decisions are judged from 130 us.
-The currents are the mean over the last 10 us of the power-down, from the transient, with the
-clock running. The controller's flip-flops are an XSPICE model and draw nothing in simulation,
-so the dvdd figure holds the kit buffers and our level converters only. The wake-up time is
-read on the output's mean over each four symbols, because data run throughout, so it comes in
-steps of 2 us. The last four rows come from the en-low start-up deck, which ramps avdd with en
-held low and raises en at 25 us.
+The start-up bench continues after its acquisition: 1.75 uA of ambient with 4-PPM data at 4 Mb/s
+settles at code 3, en is low from 80 to 110 us, and the decisions are judged from 130 us. The
+currents are the mean over the last 10 us of the power-down, from the transient, with the clock
+running and ibias sunk by a cascoded nMOS mirror to vss. The controller's flip-flops are an XSPICE
+model and draw nothing in simulation, so the dvdd figure holds the kit buffers and our level
+converters only. The wake-up time is read on the output's mean over each four symbols, because data
+run throughout, so it comes in steps of 2 us. The last four rows come from the en-low start-up deck,
+which ramps avdd with en held low and raises en at 25 us.
 
 .. list-table:: Power-down and wake-up (release run, drawn leaves)
    :header-rows: 1

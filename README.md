@@ -63,7 +63,7 @@ their SPICE netlists. The last column gives the worst figure of the clean-clone 
 | model against transistors at 2 uA (%) | at most 20 | 8.1 | 8.9 | fast_cold | model, drawn | 6.5 |
 | output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 9.2 | | tt | drawn | 5.6 |
 | avdd current (uA) | at most 320 | 272.7 | | tt | drawn | 275 |
-| start-up after avdd at 90% (us) | at most 50 | 6.2 | 7.3 | slow_hot | drawn | 6.9 |
+| ready after avdd at 90%, avdd ramped from 0 in 5 us (us) | at most 50 | 6.2 | 7.3 | slow_hot | drawn | 6.9 |
 | 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn | 0 |
 | 4-PPM eye (mV) | | 29.1 | 22.9 | fast_cold | drawn | 24.7 |
 | code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn | 0 |
@@ -116,7 +116,7 @@ run outside CI whose code steps late inside a steady span (doc/crossings.rst).
 | inp | input | avdd | photodiode anode, photocurrent flows into the pin |
 | inn | input | avdd | matched 5 pF dummy |
 | outp, outn | output | avdd | differential output at one second-stage vgs (0.68 to 0.81 V at the four corners), 0.25 pF load each |
-| ibias | input | avdd | 10 uA reference sunk by the bench |
+| ibias | input | avdd | 10 uA reference, sunk by the host through an nMOS current mirror to vss or any other sink that cannot pull the pin below vss, and only then draws nothing while en is low |
 | en | input | dvdd | high runs the receiver, low powers it down; reads low when dvdd is absent |
 | clk | input | dvdd | 1 MHz controller clock, may stop while en is low |
 | rst_n | input | dvdd | asynchronous reset, released synchronously |
@@ -127,13 +127,12 @@ Photocurrent into inp makes v(outp) - v(outn) positive.
 ## Power-down
 
 A patch listens in bursts, so the receiver spends most of its time powered down. With en low the
-bias block opens its reference path (the ibias pin then draws nothing), pulls vbp and vbpc to
-avdd and nref to vss, and discharges the ready-delay capacitor, so ready falls at once. The other
-blocks follow only once that capacitor has fallen: d1p and d1n go to vss, so both outputs sit at
-vss through Rf1, vctl and the offload gate line go to vss, and every gate that a dvdd inverter
-sees is held at a rail. A short en pulse therefore either runs the whole wake sequence or
-disturbs nothing. The controller holds its code while ready is low, with or without the clock,
-so the receiver wakes without a new acquisition.
+bias block opens its reference path, pulls vbp and vbpc to avdd and nref to vss, and discharges the
+ready-delay capacitor, so ready falls at once. The other blocks follow only once that capacitor has
+fallen: d1p and d1n go to vss, so both outputs sit at vss through Rf1, vctl and the offload gate
+line go to vss, and every gate that a dvdd inverter sees is held at a rail. A short en pulse
+therefore either runs the whole wake sequence or disturbs nothing. The controller holds its code
+while ready is low, with or without the clock, so the receiver wakes without a new acquisition.
 
 | Time after en rises | Event |
 |---|---|
@@ -152,11 +151,12 @@ ready times are those of the sign-off run below, at the four corners.
 The kept code is right for the same mean photocurrent, data included, as before the power-down.
 If the light changed meanwhile, the ordinary loop moves from the kept code after the first dwell.
 
-The power-down figures come from the same run. The start-up bench goes on after its acquisition
-with 1.75 uA of ambient and 4-PPM data (code 3), holds en low from 80 to 110 us, and judges the
-data from 130 us. The en-low start-up deck ramps avdd with en held low and raises en at 25 us.
-Currents are means over 10 us of the transient. The controller's flip-flops are an XSPICE model
-and draw nothing, so the dvdd figures hold only the kit buffers and our level converters.
+The power-down figures come from the same run. The start-up bench goes on after its acquisition with
+1.75 uA of ambient and 4-PPM data (code 3), holds en low from 80 to 110 us, and judges the data from
+130 us. The en-low start-up deck ramps avdd with en held low and raises en at 25 us. Currents are
+means over 10 us of the transient, with ibias sunk by a cascoded nMOS mirror to vss. The
+controller's flip-flops are an XSPICE model and draw nothing, so the dvdd figures hold only the kit
+buffers and our level converters.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
