@@ -201,7 +201,7 @@ is the controller's RTL and routed is the controller after the kit's flow.
      -
      - tt
      - drawn
-   * - ready after avdd at 90%, avdd ramped from 0 in 5 us (us)
+   * - start-up from avdd at 90% to currents, outputs and ready settled, avdd ramped from 0 in 5 us (us)
      - at most 50
      - 6.2
      - 7.3
@@ -256,9 +256,11 @@ is the controller's RTL and routed is the controller after the kit's flow.
      -
      - routed
 
-The start-up row is read on the start-up bench, whose avdd ramps from 0 to full in 5 us with
-dvdd already up. The ready delay starts once avdd passes the supply detector's 2.1 to 2.5 V, so a
-faster ramp gives a longer time from 90% and a slower one a shorter time.
+The start-up row is read on the start-up bench, whose avdd ramps from 0 to full in 5 us with dvdd
+already up. It ends when the last of the avdd current, the output common mode, the differential
+output and ready has settled, which at every corner is 45 to 65 ns after ready rises (clean-clone CI
+run at commit bdd3bd8). The ready delay starts once avdd passes the supply detector's 2.1 to 2.5 V,
+so a faster ramp gives a longer time from 90% and a slower one a shorter time.
 
 The 4-PPM eye at the decision points is 29.1 mV at tt and 22.9 mV at fast_cold, the smallest of the
 four corners. The vpd row puts 1 V of AC on the photodiode return in an .ac of the receiver with

@@ -63,7 +63,7 @@ their SPICE netlists. The last column gives the worst figure of the clean-clone 
 | model against transistors at 2 uA (%) | at most 20 | 8.1 | 8.9 | fast_cold | model, drawn | 6.5 |
 | output offset, 20 mismatch samples, codes 8 and 9 held (mV) | at most 20 | 9.2 | | tt | drawn | 5.6 |
 | avdd current (uA) | at most 320 | 272.7 | | tt | drawn | 275 |
-| ready after avdd at 90%, avdd ramped from 0 in 5 us (us) | at most 50 | 6.2 | 7.3 | slow_hot | drawn | 6.9 |
+| start-up from avdd at 90% to currents, outputs and ready settled, avdd ramped from 0 in 5 us (us) | at most 50 | 6.2 | 7.3 | slow_hot | drawn | 6.9 |
 | 4-PPM errors at 4 Mb/s | 0 | 0 | 0 | every corner | drawn | 0 |
 | 4-PPM eye (mV) | | 29.1 | 22.9 | fast_cold | drawn | 24.7 |
 | code undershoot after a fall from 4 to 1 uA | 0 | 0 | 0 | every corner | drawn | 0 |
