@@ -291,7 +291,9 @@ foreach {row side names} $cap_rows {
         drop_m4 $xb [expr {$yb + $side * 1.85}] $cap_bottom($name) 0.5
 
         # top plate
-        set xt [expr {$cx + $side * 0.78}]
+        # Its drop sits 0.74 um from the other row's bottom-plate drop, because two 0.5 um
+        # Metal4 lines side by side over several um need 0.24 um between them.
+        set xt [expr {$cx + $side * 0.76}]
         rect metal6 [expr {$xt - 0.82}] $cy [expr {$xt + 0.82}] [expr {$yb + $side * 1.7}]
         rect metal5 [expr {$xt - 0.82}] [expr {$yb + $side * 0.5}] [expr {$xt + 0.82}] [expr {$yb + $side * 2.3}]
         via via5 $xt [expr {$yb + $side * 0.95}] 0.62 0.62 0.0
