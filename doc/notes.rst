@@ -116,13 +116,13 @@ Layout of the core
 - The capacitor drops of the north and south rows interleave 0.72 um apart and
   were drawn 0.8 um wide on Metal4, so they overlapped (M4.b) and LVS found
   inp shorted to fbp, inn to fbn and outp to d1n. The drops are now 0.5 um wide.
-- In the third capacitor column the two rows' drops then stood 0.22 um apart over 13 um of
-  parallel run, under the 0.24 um that M4.e asks beside a line wider than 0.39 um. The kit's
-  KLayout deck, which the core's sign-off DRC runs, reports nothing there, because its
-  separation check is shielded by the wide line's own edge. The top-plate drop now sits
-  0.76 um from the column centre, which leaves 0.24 um. An unshielded KLayout separation check,
-  run once outside the project's flow on the seven drawn leaves, finds no other such pair on
-  Metal1 to Metal5.
+- In the third capacitor column the two rows' drops stood 0.22 um apart over 13 um of parallel
+  run (the layout at commit 2cb6de5, measured by the check named below), under the 0.24 um
+  that M4.e asks beside a line wider than 0.39 um. The kit's KLayout deck, which the core's
+  sign-off DRC runs, reports nothing there, because its separation check is shielded by the
+  wide line's own edge. The top-plate drop now sits 0.76 um from the column centre, which
+  leaves 0.24 um. An unshielded KLayout separation check, run once outside the project's flow
+  on the seven drawn leaves, finds no other such pair on Metal1 to Metal5.
 - Magic writes rppd without EXTBlock (111/0). A KLayout step after Magic copies
   each resistor's pSD to EXTBlock, which is the poly body grown by 0.18 um.
 - The cap_cmim generator stops at 30 um a side and silently clamps larger values,
